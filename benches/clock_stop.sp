@@ -1,0 +1,36 @@
+* whole circuit, clock stopped high for 4 us with f leaking to vss, then restarted
+.param vdd=3.3 vddd=1.2
+.param tperiod=200n thigh={0.45*200n - 2n}
+.param tstop={0.1u + 50*200n + 45n} trestart={0.1u + 70*200n + 45n}
+
+vvdd vdd 0 {vdd}
+vvddd vddd 0 {vddd}
+
+ven ens 0 pwl(0 0 0.5u 0 0.502u {vdd})
+ren ens en 1k
+
+* the bench clock is held high between tstop and trestart, both in the middle of a high phase
+vclkrun clkrun 0 pulse(0 {vdd} 0.1u 2n 2n {thigh} {tperiod})
+bclk clks 0 v = (time > {tstop} && time < {trestart}) ? {vdd} : v(clkrun)
+rclk clks clk 1k
+
+xchip vdd vddd 0 en clk h vg hd stb rund vf ulumap
+
+* leak on f, far above the junction leakage so that 4 us show what a long stop does
+rleak vf 0 3meg
+
+xcvg1 vg 0 cap_cmim w=5.77u l=5.77u
+xcvg2 vg 0 cap_cmim w=5.77u l=5.77u
+xch h 0 cparasitic c=20f
+xchd hd 0 cparasitic c=10f
+xcstb stb 0 cparasitic c=10f
+xcrund rund 0 cparasitic c=10f
+
+.tran 0.5n {trestart + 0.6u + 202*200n} 0 2n
+
+.control
+save vdd h clk xchip.ph1 xchip.run
+run
+write clock_stop.raw v(vdd) v(h) v(clk) v(xchip.ph1) v(xchip.run)
+.endc
+.end

@@ -1,0 +1,35 @@
+* ulumap map, whole circuit from enable through 200 iterations
+.include ../cells/ulumap.sp
+
+.param vdd=3.3 vddd=1.2 fclk=5e6
+.param tperiod={1/fclk} thigh={0.45/fclk - 2n}
+.param tstop={5u + 203/fclk}
+
+* supplies ramp from zero, so the first operating point is the unpowered one
+vvdd vdd 0 pwl(0 0 0.5u {vdd})
+vvddd vddd 0 pwl(0 0 0.5u {vddd})
+
+* enable and clock through 1 kohm, 45 % high
+ven ens 0 pwl(0 0 1u 0 1.002u {vdd})
+ren ens en 1k
+vclk clks 0 pulse(0 {vdd} 0.1u 2n 2n {thigh} {tperiod})
+rclk clks clk 1k
+
+xchip vdd vddd 0 en clk h vg hd stb rund vf ulumap
+
+* pin loads
+xcvg1 vg 0 cap_cmim w=5.77u l=5.77u ; 50 fF
+xcvg2 vg 0 cap_cmim w=5.77u l=5.77u
+xch h 0 cparasitic c=20f
+xchd hd 0 cparasitic c=10f
+xcstb stb 0 cparasitic c=10f
+xcrund rund 0 cparasitic c=10f
+
+.tran 0.5n {tstop} 0 2n
+
+.control
+save vdd vg h xchip.ph1 xchip.run xchip.xcore.xswitch.c vf vvdd#branch
+run
+write map.raw v(vdd) v(vg) v(h) v(xchip.ph1) v(xchip.run) v(xchip.xcore.xswitch.c) v(vf) i(vvdd)
+.endc
+.end

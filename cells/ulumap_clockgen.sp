@@ -1,0 +1,138 @@
+* minimum gates
+.subckt ulumap_clockgen_inv in out vdd vss
+xn out in vss vss sg13_hv_nmos w=0.3u l=0.45u
+xp out in vdd vdd sg13_hv_pmos w=0.9u l=0.4u
+.ends ulumap_clockgen_inv
+
+* phase driver, sub-ns edges into 30 ff
+.subckt ulumap_clockgen_driver in out vdd vss
+xn out in vss vss sg13_hv_nmos w=1.2u l=0.45u ng=2
+xp out in vdd vdd sg13_hv_pmos w=3.6u l=0.4u ng=4
+.ends ulumap_clockgen_driver
+
+* two-input gates, stacks widened
+.subckt ulumap_clockgen_nand2 a b out vdd vss
+xna out a mid vss sg13_hv_nmos w=0.6u l=0.45u
+xnb mid b vss vss sg13_hv_nmos w=0.6u l=0.45u
+xpa out a vdd vdd sg13_hv_pmos w=0.9u l=0.4u
+xpb out b vdd vdd sg13_hv_pmos w=0.9u l=0.4u
+.ends ulumap_clockgen_nand2
+
+.subckt ulumap_clockgen_nor2 a b out vdd vss
+xna out a vss vss sg13_hv_nmos w=0.3u l=0.45u
+xnb out b vss vss sg13_hv_nmos w=0.3u l=0.45u
+xpa mid a vdd vdd sg13_hv_pmos w=1.8u l=0.4u
+xpb out b mid vdd sg13_hv_pmos w=1.8u l=0.4u
+.ends ulumap_clockgen_nor2
+
+* falling-edge flip-flop with asynchronous clear, minimum devices
+* master transparent while ck is high; the clear forces the master through the nand and the slave through the nor
+.subckt ulumap_clockgen_dff d ck ckb clr clrb q vdd vss
+xtmn d ck m1 vss sg13_hv_nmos w=0.3u l=0.45u
+xtmp d ckb m1 vdd sg13_hv_pmos w=0.6u l=0.4u
+xgm m1 clrb m2 vdd vss ulumap_clockgen_nand2
+xfmp1 fm1 ck vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xfmp2 m1 m2 fm1 vdd sg13_hv_pmos w=0.3u l=0.4u
+xfmn2 m1 m2 fm2 vss sg13_hv_nmos w=0.3u l=0.45u
+xfmn1 fm2 ckb vss vss sg13_hv_nmos w=0.3u l=0.45u
+
+xtsn m2 ckb s1 vss sg13_hv_nmos w=0.3u l=0.45u
+xtsp m2 ck s1 vdd sg13_hv_pmos w=0.6u l=0.4u
+xgs s1 clr q vdd vss ulumap_clockgen_nor2
+xfsp1 fs1 ckb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
+xfsp2 s1 q fs1 vdd sg13_hv_pmos w=0.3u l=0.4u
+xfsn2 s1 q fs2 vss sg13_hv_nmos w=0.3u l=0.45u
+xfsn1 fs2 ck vss vss sg13_hv_nmos w=0.3u l=0.45u
+.ends ulumap_clockgen_dff
+
+* phase buffer with matched true and complement outputs
+* the pass gate stands in for one inverter delay and the cross-coupled pair aligns the two edges
+.subckt ulumap_clockgen_split in out outb vdd vss
+xi in early vdd vss ulumap_clockgen_inv
+xtn in vdd late vss sg13_hv_nmos w=0.3u l=0.45u
+xtp in vss late vdd sg13_hv_pmos w=0.9u l=0.4u
+xka early late vdd vss ulumap_clockgen_inv
+xkb late early vdd vss ulumap_clockgen_inv
+xdo early out vdd vss ulumap_clockgen_driver
+xdb late outb vdd vss ulumap_clockgen_driver
+.ends ulumap_clockgen_split
+
+.subckt ulumap_clockgen_delay in out vdd vss
+* rppd and mim rc sets most of the gap. it moves less over the corners than a gate chain would.
+* with 26 kohm and 150 ff the gap is 3.2 ns at ff_cold and 5.7 ns at ss_hot.
+xr in slow vss rppd w=0.5u l=50u
+xc slow vss cap_cmim w=10u l=10u
+xi slow out vdd vss ulumap_clockgen_inv
+.ends ulumap_clockgen_delay
+
+.subckt ulumap_clockgen VDD VSS VDDD IBC CLK EN RDY PH1 PH1B PH2 PH2B RUN RUNB STB RUND
+
+* clock input
+xck1 CLK ckb VDD VSS ulumap_clockgen_inv
+xck2 ckb ck VDD VSS ulumap_clockgen_inv
+
+* enable and clear
+xer EN RDY enrdyb VDD VSS ulumap_clockgen_nand2
+xed enrdyb enrdy VDD VSS ulumap_clockgen_inv
+xcl enrdyb fire clrb VDD VSS ulumap_clockgen_nor2
+xcli clrb clr VDD VSS ulumap_clockgen_inv
+
+* run synchroniser on the falling clock edge
+xs1 enrdy ck ckb clr clrb sync VDD VSS ulumap_clockgen_dff
+xs2 sync ck ckb clr clrb running VDD VSS ulumap_clockgen_dff
+
+* clock-loss timer
+* each capacitor charges while clk sits at one level and is emptied on the other level.
+* 1:8 of ibc into one 133 ff unit reaches the vdd/2 trip in about 1.9 us.
+xpd IBC IBC VDD VDD sg13_hv_pmos w=8u l=4u ng=8 ; long for matching at 0.125 ua a unit
+xpa rampa IBC VDD VDD sg13_hv_pmos w=1u l=4u
+xpb rampb IBC VDD VDD sg13_hv_pmos w=1u l=4u
+xca rampa VSS cap_cmim w=9.43u l=9.43u
+xcb rampb VSS cap_cmim w=9.43u l=9.43u
+xna rampa ckb VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum, empties 133 ff within a ns
+xnb rampb ck VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xda firea rampa VSS VSS sg13_hv_nmos w=0.3u l=2u ; 4:1 trips near vdd/2, long against crowbar current
+xdap firea rampa VDD VDD sg13_hv_pmos w=1.2u l=2u
+xdb fireb rampb VSS VSS sg13_hv_nmos w=0.3u l=2u
+xdbp fireb rampb VDD VDD sg13_hv_pmos w=1.2u l=2u
+* weak pull-ups snap a tripped ramp to vdd and end the crowbar current.
+* without them the ff_cold transient stopped on a timestep failure at the trip.
+xha rampa firea VDD VDD sg13_hv_pmos w=0.3u l=2u
+xhb rampb fireb VDD VDD sg13_hv_pmos w=0.3u l=2u
+xfi firea fireb fire VDD VSS ulumap_clockgen_nand2
+
+* non-overlap
+xpr ckb running phase1 VDD VSS ulumap_clockgen_nand2
+xprb phase1 phase2 VDD VSS ulumap_clockgen_inv
+xn1 phase2 late2 on1 VDD VSS ulumap_clockgen_nor2
+xn2 phase1 late1 on2 VDD VSS ulumap_clockgen_nor2
+xo1 on1 PH1 PH1B VDD VSS ulumap_clockgen_split
+xo2 on2 PH2 PH2B VDD VSS ulumap_clockgen_split
+xd1 PH1B late1 VDD VSS ulumap_clockgen_delay
+xd2 PH2B late2 VDD VSS ulumap_clockgen_delay
+
+* run outputs
+xr1 running runb_early VDD VSS ulumap_clockgen_inv
+xr2 runb_early run_early VDD VSS ulumap_clockgen_inv
+xr3 runb_early RUN VDD VSS ulumap_clockgen_driver
+xr4 run_early RUNB VDD VSS ulumap_clockgen_driver
+
+* core domain copies
+xv1 PH1B stb_early VDDD VSS ulumap_clockgen_inv
+xv2 stb_early STB VDDD VSS ulumap_clockgen_inv
+xv3 running rund_early VDDD VSS ulumap_clockgen_inv
+xv4 rund_early RUND VDDD VSS ulumap_clockgen_inv
+
+xw_ck ck VSS cparasitic c=4f
+xw_ckb ckb VSS cparasitic c=4f
+xw_clr clr VSS cparasitic c=3f
+xw_clrb clrb VSS cparasitic c=3f
+xw_running running VSS cparasitic c=2f
+xw_ibc IBC VSS cparasitic c=5f ; route from the bias block
+xw_rampa rampa VSS cparasitic c=2f
+xw_rampb rampb VSS cparasitic c=2f
+xw_phase1 phase1 VSS cparasitic c=2f
+xw_phase2 phase2 VSS cparasitic c=2f
+xw_late1 late1 VSS cparasitic c=2f
+xw_late2 late2 VSS cparasitic c=2f
+.ends ulumap_clockgen

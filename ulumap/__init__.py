@@ -1,0 +1,1 @@
+"""Measurement code and behavioural model of the Ulumap entropy source."""
