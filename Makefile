@@ -1,12 +1,12 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-MAP_RUN := build/signoff/ulumap/spec/map/tt
+MAP_RUN := build/signoff/ulumap.sim.map/spec/map/tt
 
 .PHONY: all map check test signoff clean
 
 all: map
 
 map:
-	signoff sim signoff/ulumap.toml map --corner tt
+	signoff sim signoff/ulumap.toml map --corner tt --samples 0
 	python3 -m ulumap.plots returnmap $(MAP_RUN)/samples.txt doc/figures/return_map.png
 
 test:

@@ -1,12 +1,13 @@
 * whole circuit, clock stopped high for 4 us with f leaking to vss, then restarted
+.include ../cells/ulumap.sp
 .param vdd=3.3 vddd=1.2
 .param tperiod=200n thigh={0.45*200n - 2n}
 .param tstop={0.1u + 50*200n + 45n} trestart={0.1u + 70*200n + 45n}
 
-vvdd vdd 0 {vdd}
-vvddd vddd 0 {vddd}
+vvdd vdd 0 pwl(0 0 0.5u {vdd})
+vvddd vddd 0 pwl(0 0 0.5u {vddd})
 
-ven ens 0 pwl(0 0 0.5u 0 0.502u {vdd})
+ven ens 0 pwl(0 0 1u 0 1.002u {vdd})
 ren ens en 1k
 
 * the bench clock is held high between tstop and trestart, both in the middle of a high phase
@@ -16,8 +17,10 @@ rclk clks clk 1k
 
 xchip vdd vddd 0 en clk h vg hd stb rund vf ulumap
 
-* leak on f, far above the junction leakage so that 4 us show what a long stop does
-rleak vf 0 3meg
+* leak on f during the stop only, far above the junction leakage so that 4 us show what a long stop does
+vleakgate leakgate 0 pwl(0 0 {tstop} 0 {tstop + 2n} {vdd} {trestart} {vdd} {trestart + 2n} 0)
+xleakswitch leak leakgate 0 0 sg13_hv_nmos w=1u l=0.45u
+rleak vf leak 3meg
 
 xcvg1 vg 0 cap_cmim w=5.77u l=5.77u
 xcvg2 vg 0 cap_cmim w=5.77u l=5.77u

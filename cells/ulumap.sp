@@ -6,6 +6,8 @@ xcore VDD VSS ibn ibp ph1 ph1b ph2 ph2b run runb H VF VG VG ulumap_core
 xcomparator VDD VSS VDDD VG ph2 ph2b runb H HD ulumap_comparator
 
 * wire estimates
+xwen EN VSS cparasitic c=10f ; enable route from the pad
+xwclk CLK VSS cparasitic c=10f ; clock route from the pad
 xwph1 ph1 VSS cparasitic c=8f
 xwph1b ph1b VSS cparasitic c=8f
 xwph2 ph2 VSS cparasitic c=8f

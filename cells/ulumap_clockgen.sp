@@ -1,67 +1,67 @@
 * minimum gates
 .subckt ulumap_clockgen_inv in out vdd vss
-xn out in vss vss sg13_hv_nmos w=0.3u l=0.45u
-xp out in vdd vdd sg13_hv_pmos w=0.9u l=0.4u
+xn out in vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xp out in vdd vdd sg13_hv_pmos w=0.9u l=0.4u ; 3:1 for equal edges
 .ends ulumap_clockgen_inv
 
 * phase driver, sub-ns edges into 30 ff
 .subckt ulumap_clockgen_driver in out vdd vss
-xn out in vss vss sg13_hv_nmos w=1.2u l=0.45u ng=2
-xp out in vdd vdd sg13_hv_pmos w=3.6u l=0.4u ng=4
+xn out in vss vss sg13_hv_nmos w=1.2u l=0.45u ng=2 ; sub-ns edges into 30 fF
+xp out in vdd vdd sg13_hv_pmos w=3.6u l=0.4u ng=4 ; 3:1 to the nmos
 .ends ulumap_clockgen_driver
 
 * two-input gates, stacks widened
 .subckt ulumap_clockgen_nand2 a b out vdd vss
-xna out a mid vss sg13_hv_nmos w=0.6u l=0.45u
-xnb mid b vss vss sg13_hv_nmos w=0.6u l=0.45u
-xpa out a vdd vdd sg13_hv_pmos w=0.9u l=0.4u
-xpb out b vdd vdd sg13_hv_pmos w=0.9u l=0.4u
+xna out a mid vss sg13_hv_nmos w=0.6u l=0.45u ; stacked, twice minimum
+xnb mid b vss vss sg13_hv_nmos w=0.6u l=0.45u ; stacked, twice minimum
+xpa out a vdd vdd sg13_hv_pmos w=0.9u l=0.4u ; as the inverter
+xpb out b vdd vdd sg13_hv_pmos w=0.9u l=0.4u ; as the inverter
 .ends ulumap_clockgen_nand2
 
 .subckt ulumap_clockgen_nor2 a b out vdd vss
-xna out a vss vss sg13_hv_nmos w=0.3u l=0.45u
-xnb out b vss vss sg13_hv_nmos w=0.3u l=0.45u
-xpa mid a vdd vdd sg13_hv_pmos w=1.8u l=0.4u
-xpb out b mid vdd sg13_hv_pmos w=1.8u l=0.4u
+xna out a vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xnb out b vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xpa mid a vdd vdd sg13_hv_pmos w=1.8u l=0.4u ; stacked, twice the inverter pmos
+xpb out b mid vdd sg13_hv_pmos w=1.8u l=0.4u ; stacked, twice the inverter pmos
 .ends ulumap_clockgen_nor2
 
 * falling-edge flip-flop with asynchronous clear, minimum devices
 * master transparent while ck is high; the clear forces the master through the nand and the slave through the nor
 .subckt ulumap_clockgen_dff d ck ckb clr clrb q vdd vss
-xtmn d ck m1 vss sg13_hv_nmos w=0.3u l=0.45u
-xtmp d ckb m1 vdd sg13_hv_pmos w=0.6u l=0.4u
+xtmn d ck m1 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum pass gate
+xtmp d ckb m1 vdd sg13_hv_pmos w=0.6u l=0.4u ; minimum pass gate
 xgm m1 clrb m2 vdd vss ulumap_clockgen_nand2
-xfmp1 fm1 ck vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xfmp2 m1 m2 fm1 vdd sg13_hv_pmos w=0.3u l=0.4u
-xfmn2 m1 m2 fm2 vss sg13_hv_nmos w=0.3u l=0.45u
-xfmn1 fm2 ckb vss vss sg13_hv_nmos w=0.3u l=0.45u
+xfmp1 fm1 ck vdd vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper
+xfmp2 m1 m2 fm1 vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper
+xfmn2 m1 m2 fm2 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
+xfmn1 fm2 ckb vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
 
-xtsn m2 ckb s1 vss sg13_hv_nmos w=0.3u l=0.45u
-xtsp m2 ck s1 vdd sg13_hv_pmos w=0.6u l=0.4u
+xtsn m2 ckb s1 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum pass gate
+xtsp m2 ck s1 vdd sg13_hv_pmos w=0.6u l=0.4u ; minimum pass gate
 xgs s1 clr q vdd vss ulumap_clockgen_nor2
-xfsp1 fs1 ckb vdd vdd sg13_hv_pmos w=0.3u l=0.4u
-xfsp2 s1 q fs1 vdd sg13_hv_pmos w=0.3u l=0.4u
-xfsn2 s1 q fs2 vss sg13_hv_nmos w=0.3u l=0.45u
-xfsn1 fs2 ck vss vss sg13_hv_nmos w=0.3u l=0.45u
+xfsp1 fs1 ckb vdd vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper
+xfsp2 s1 q fs1 vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper
+xfsn2 s1 q fs2 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
+xfsn1 fs2 ck vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
 .ends ulumap_clockgen_dff
 
 * phase buffer with matched true and complement outputs
 * the pass gate stands in for one inverter delay and the cross-coupled pair aligns the two edges
 .subckt ulumap_clockgen_split in out outb vdd vss
 xi in early vdd vss ulumap_clockgen_inv
-xtn in vdd late vss sg13_hv_nmos w=0.3u l=0.45u
-xtp in vss late vdd sg13_hv_pmos w=0.9u l=0.4u
+xtn in vdd late vss sg13_hv_nmos w=0.3u l=0.45u ; always-on pass gate, one inverter delay
+xtp in vss late vdd sg13_hv_pmos w=0.9u l=0.4u ; always-on pass gate, one inverter delay
 xka early late vdd vss ulumap_clockgen_inv
 xkb late early vdd vss ulumap_clockgen_inv
 xdo early out vdd vss ulumap_clockgen_driver
-xdb late outb vdd vss ulumap_clockgen_driver
+xdb late outb vdd vss ulumap_clockgen_driver ; as xda
 .ends ulumap_clockgen_split
 
 .subckt ulumap_clockgen_delay in out vdd vss
 * rppd and mim rc sets most of the gap. it moves less over the corners than a gate chain would.
 * with 26 kohm and 150 ff the gap is 3.2 ns at ff_cold and 5.7 ns at ss_hot.
-xr in slow vss rppd w=0.5u l=50u
-xc slow vss cap_cmim w=10u l=10u
+xr in slow vss rppd w=0.5u l=50u ; 26 kohm, most of the gap
+xc slow vss cap_cmim w=10u l=10u ; 150 fF with the rppd
 xi slow out vdd vss ulumap_clockgen_inv
 .ends ulumap_clockgen_delay
 
@@ -85,20 +85,20 @@ xs2 sync ck ckb clr clrb running VDD VSS ulumap_clockgen_dff
 * each capacitor charges while clk sits at one level and is emptied on the other level.
 * 1:8 of ibc into one 133 ff unit reaches the vdd/2 trip in about 1.9 us.
 xpd IBC IBC VDD VDD sg13_hv_pmos w=8u l=4u ng=8 ; long for matching at 0.125 ua a unit
-xpa rampa IBC VDD VDD sg13_hv_pmos w=1u l=4u
-xpb rampb IBC VDD VDD sg13_hv_pmos w=1u l=4u
-xca rampa VSS cap_cmim w=9.43u l=9.43u
-xcb rampb VSS cap_cmim w=9.43u l=9.43u
+xpa rampa IBC VDD VDD sg13_hv_pmos w=1u l=4u ; 1:8 of ibc, 0.125 ua
+xpb rampb IBC VDD VDD sg13_hv_pmos w=1u l=4u ; 1:8 of ibc, 0.125 ua
+xca rampa VSS cap_cmim w=9.43u l=9.43u ; 133 fF ramp
+xcb rampb VSS cap_cmim w=9.43u l=9.43u ; 133 fF ramp
 xna rampa ckb VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum, empties 133 ff within a ns
-xnb rampb ck VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xnb rampb ck VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum, empties 133 ff within a ns
 xda firea rampa VSS VSS sg13_hv_nmos w=0.3u l=2u ; 4:1 trips near vdd/2, long against crowbar current
-xdap firea rampa VDD VDD sg13_hv_pmos w=1.2u l=2u
-xdb fireb rampb VSS VSS sg13_hv_nmos w=0.3u l=2u
-xdbp fireb rampb VDD VDD sg13_hv_pmos w=1.2u l=2u
+xdap firea rampa VDD VDD sg13_hv_pmos w=1.2u l=2u ; 4:1 to the nmos
+xdb fireb rampb VSS VSS sg13_hv_nmos w=0.3u l=2u ; as xda
+xdbp fireb rampb VDD VDD sg13_hv_pmos w=1.2u l=2u ; 4:1 to the nmos
 * weak pull-ups snap a tripped ramp to vdd and end the crowbar current.
 * without them the ff_cold transient stopped on a timestep failure at the trip.
-xha rampa firea VDD VDD sg13_hv_pmos w=0.3u l=2u
-xhb rampb fireb VDD VDD sg13_hv_pmos w=0.3u l=2u
+xha rampa firea VDD VDD sg13_hv_pmos w=0.3u l=2u ; weak, minimum width
+xhb rampb fireb VDD VDD sg13_hv_pmos w=0.3u l=2u ; weak, minimum width
 xfi firea fireb fire VDD VSS ulumap_clockgen_nand2
 
 * non-overlap

@@ -64,25 +64,25 @@ xr_bottom_right deg_bottom_right VSS VSS rppd w=2u l=30u ; matches xr_bottom_lef
 * This makes up the slope that the parasitics of the switch network take from the map.
 xr_gain_top INN sense VSS rhigh w=0.5u l=1u ; one 3.6 kohm unit over twenty, closed-loop gain 1.05
 xr_gain_bottom1 sense divider1 VSS rhigh w=0.5u l=1u ; twenty units in series match the top one
-xr_gain_bottom2 divider1 divider2 VSS rhigh w=0.5u l=1u
-xr_gain_bottom3 divider2 divider3 VSS rhigh w=0.5u l=1u
-xr_gain_bottom4 divider3 divider4 VSS rhigh w=0.5u l=1u
-xr_gain_bottom5 divider4 divider5 VSS rhigh w=0.5u l=1u
-xr_gain_bottom6 divider5 divider6 VSS rhigh w=0.5u l=1u
-xr_gain_bottom7 divider6 divider7 VSS rhigh w=0.5u l=1u
-xr_gain_bottom8 divider7 divider8 VSS rhigh w=0.5u l=1u
-xr_gain_bottom9 divider8 divider9 VSS rhigh w=0.5u l=1u
-xr_gain_bottom10 divider9 divider10 VSS rhigh w=0.5u l=1u
-xr_gain_bottom11 divider10 divider11 VSS rhigh w=0.5u l=1u
-xr_gain_bottom12 divider11 divider12 VSS rhigh w=0.5u l=1u
-xr_gain_bottom13 divider12 divider13 VSS rhigh w=0.5u l=1u
-xr_gain_bottom14 divider13 divider14 VSS rhigh w=0.5u l=1u
-xr_gain_bottom15 divider14 divider15 VSS rhigh w=0.5u l=1u
-xr_gain_bottom16 divider15 divider16 VSS rhigh w=0.5u l=1u
-xr_gain_bottom17 divider16 divider17 VSS rhigh w=0.5u l=1u
-xr_gain_bottom18 divider17 divider18 VSS rhigh w=0.5u l=1u
-xr_gain_bottom19 divider18 divider19 VSS rhigh w=0.5u l=1u
-xr_gain_bottom20 divider19 VSS VSS rhigh w=0.5u l=1u
+xr_gain_bottom2 divider1 divider2 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom3 divider2 divider3 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom4 divider3 divider4 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom5 divider4 divider5 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom6 divider5 divider6 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom7 divider6 divider7 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom8 divider7 divider8 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom9 divider8 divider9 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom10 divider9 divider10 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom11 divider10 divider11 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom12 divider11 divider12 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom13 divider12 divider13 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom14 divider13 divider14 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom15 divider14 divider15 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom16 divider15 divider16 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom17 divider16 divider17 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom18 divider17 divider18 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom19 divider18 divider19 VSS rhigh w=0.5u l=1u ; matched unit
+xr_gain_bottom20 divider19 VSS VSS rhigh w=0.5u l=1u ; matched unit
 
 * output stage
 xm_out_p OUT gate_p VDD VDD sg13_hv_pmos w=16u l=0.5u ng=2 ; 95 ua quiescent, vgs leaves cascode headroom

@@ -21,11 +21,56 @@ Local loop of the second branch
 Zero-current state
    Without the kick the loop stayed off through a slow ramp. The kick path is gated by EN, so it never fights the power-down clamps.
 
+Follower
+--------
+
+Offset step at the low end
+   When the NMOS pair turned off, the bottom mirror carried up to 62 uA, and its 7.8 kOhm degeneration drove the bottom sources into triode. A 9 mV drain mismatch then gave a -9 mV offset step between 0.5 and 1.0 V. The degeneration was cut to 3.9 kOhm, the devices widened to 40u/1u and the cascode bias diode narrowed. The offset now moves by less than 0.6 mV over the range.
+
+Current with the bias off
+   With IBN and IBP dead and RUNB low, the output gates floated and drew 63 uA at ff_cold. A bias-off detector now parks both output gates. Its first version put VDD across the class-AB control pair, whose gates still floated, and drew 45 uA, so the detector also shorts the two class-AB stacks to their rails. The follower then draws about 1 nA.
+
+Phase margin when hot
+   With 75 uA of quiescent current in the output stage the margin was 55.6 degrees at 3.0 V and 125 C, because the output gm falls when hot. The diode-stack ratio went from 1/8 to 1/10, which gives 95 uA and at least 61.8 degrees for about 20 uA more supply current.
+
+Weak preset park
+   With a 2 um park PMOS, gate_p sat only 0.27 V below VDD at ss_cold while it fought the 40 uA cascode current. The device was widened to 4 um.
+
+Input capacitance over the range
+   The capacitance on INP rises by about 12 fF where the NMOS pair hands over near 0.7 V and by about 19 fF near VDD - 0.8 V, where each pair is in moderate inversion with its tail in triode. The PMOS well is bootstrapped to the common source and the loads are degenerated, but the span is still 17.7 to 20.6 fF against 5 fF. A quarter of the pair area would meet it and would put the offset sigma near 5 mV against the 3 mV row, so the miss stands on the pending list.
+
+Slope of the map below the target
+   The first whole-circuit run at tt gave b_fit = 1.439 (branch slopes 1.439 and 1.465) with a unity-gain follower, against the aim of 1.50 +- 0.02. The network parasitics took about 0.033 (a run with an ideal buffer stand-in gave 1.467) and the varying input capacitance of the follower most of the rest. The feedback input now reaches the pairs through a divider of 21 equal rhigh units, one over twenty, so the closed-loop gain is 1.05. The gain row has only a lower bound, and the offset bench reads the pair input behind the divider.
+
+Clock generator and comparator
+------------------------------
+
+RUN stuck high
+   The internal synchroniser output was named run, which SPICE does not tell from the port RUN, so the flip-flop fought the output driver. The internal node is now running.
+
+Slow decisions near the threshold
+   With a 0.3/10 um first inverter (1.6 uA), an input 20 mV above V1 that arrived from 0.4 V below was still undecided at the end of phase 2, because near the trip point the speed is gm over the load on the inverter output. The first inverter is now 0.75/4 um and 3/4 um (about 10 uA, 2.5 mV sigma) with a minimum second inverter, which resolves 5 mV within 61 ns at every corner.
+
+Timestep failure in the timer
+   The ff_cold run stopped with a timestep failure at IBC while a timer ramp crossed the slow detector's trip point. Weak PMOS pull-ups now snap a tripped ramp to VDD, and IBC carries a 5 fF wire load.
+
+Plate b driver
+   At L = 1.2 um the H edges were 22 ns at tt and plate b needed about 74 ns to settle to 1 mV, against a 78 ns phase. The driver is now L = 0.6 um, which gives 12 ns edges at tt and keeps its output resistance above 4.6 kOhm at ff_cold.
+
+Non-overlap gap too short
+   A 21 kOhm rppd with 96 fF gave a 2.66 ns gap at tt. The delay is now 26 kOhm with 150 fF, which gives 3.2 to 5.7 ns over the corners.
+
 Benches
 -------
 
 Operating point of the whole chip
    The map bench first started from a DC operating point with the supplies up. ngspice could not find it (gmin and source stepping both failed, then the transient operating point), because the flip-flops and latches have no unique state. The supplies now ramp from zero in 0.5 us, so the first operating point is the unpowered one, and EN rises after the ramp.
+
+Timestep failure when RDY rises
+   Two of the 34 map runs of the first full sign-off run (ff_cold mismatch sample 4 and tt at 10 MHz) stopped with a timestep failure at node en about 0.2 us after EN rose, while RDY was rising. The EN pin had only gate capacitance behind its 1 kOhm source, and which runs failed changed with the wire load and the tolerances, so the failure is numerical. EN and CLK now carry 10 fF wire estimates for their routes from the pads, and the simulator options add a 1 TOhm shunt on every node (rshunt) with abstol = 1e-11 and vntol = 1e-7. Both failing runs then completed at full length.
+
+Leak on f in the clock-stop bench
+   The first clock-stop bench pulled node f toward VSS through 3 MOhm for the whole run. That is about 0.5 uA, which moves C4 by about 0.75 V in one clock period, so the map stayed near the low rail from the start and the longest run of equal bits was 17. The leak now goes through an NMOS switch that the bench turns on only while the clock is stopped.
 
 A parameter named ln
    A .param called ln shadows the built-in function and breaks the PSP model cards with "Undefined parameter [l]". Bench parameters avoid the names of ngspice functions.

@@ -66,6 +66,7 @@ def test_measure_reads_the_end_of_phase_1(tmp_path, binary):
     assert figures["residual_rms_mv"] < 1.0
     assert figures["idd_ua"] == pytest.approx(300, rel=1e-6)
     assert figures["vc_excursion_mv"] == 0
+    assert 500 < figures["vc_margin_mv"] < 1000
     assert figures["vg_min_v"] == pytest.approx(x[4:205].min(), abs=1e-6)
     assert np.allclose(sampled, x[4:205], atol=1e-6)
 
@@ -113,3 +114,16 @@ def test_short_run_fails(tmp_path):
     synthetic.write_raw(path, synthetic.transient(x, bits))
     with pytest.raises(mapfit.FitError, match="samples"):
         mapfit.measure(path, iterations=200)
+
+
+def test_node_c_beyond_a_rail_is_an_excursion(tmp_path):
+    x, bits = synthetic.orbit(210, noise=0.2e-3)
+    vectors = synthetic.transient(x, bits)
+    node_c = vectors["v(xchip.xcore.xswitch.c)"]
+    node_c[len(node_c) // 2] = 3.3 + 0.25
+    node_c[len(node_c) // 3] = -0.1
+    path = tmp_path / "map.raw"
+    synthetic.write_raw(path, vectors)
+    figures, _, _ = mapfit.measure(path)
+    assert figures["vc_excursion_mv"] == pytest.approx(250, abs=1e-6)
+    assert figures["vc_margin_mv"] == pytest.approx(-250, abs=1e-6)

@@ -1,11 +1,10 @@
 """Bits after a stopped clock restarts: the longest run of equal bits, and whether RUN was cleared during the stop."""
 
-import argparse
 import sys
 
 import numpy as np
 
-from . import rawfile, waveforms
+from . import rawfile, report, waveforms
 
 
 def measure(path, first=30, last=200, least_stop=2e-6):
@@ -35,17 +34,7 @@ def measure(path, first=30, last=200, least_stop=2e-6):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw")
-    arguments = parser.parse_args(argv)
-    try:
-        figures = measure(arguments.raw)
-    except (rawfile.RawError, waveforms.WaveformError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report.command(measure, __doc__, argv)
 
 
 if __name__ == "__main__":

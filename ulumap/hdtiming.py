@@ -1,11 +1,10 @@
 """Setup and hold of HD around the rising edge of STB."""
 
-import argparse
 import sys
 
 import numpy as np
 
-from . import rawfile, waveforms
+from . import rawfile, report, waveforms
 
 
 def measure(path):
@@ -24,17 +23,7 @@ def measure(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("raw")
-    arguments = parser.parse_args(argv)
-    try:
-        figures = measure(arguments.raw)
-    except (rawfile.RawError, waveforms.WaveformError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report.command(measure, __doc__, argv)
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import rawfile, waveforms
+from . import rawfile, report, waveforms
 
 
 class FitError(ValueError):
@@ -98,7 +98,7 @@ def measure(path, iterations=200, skip=3):
     current = -rawfile.vector(vectors, "i(vvdd)", "vvdd#branch")
     node_c = rawfile.vector(vectors, "xchip.xcore.xswitch.c")
     window = time >= times[0]
-    excursion = max(0.0, float(np.max(node_c[window] - vdd_trace[window])), float(np.max(-node_c[window])))
+    beyond = max(float(np.max(node_c[window] - vdd_trace[window])), float(np.max(-node_c[window])))
     figures = {
         "b_fit": result.b_fit,
         "b_low": result.low.slope,
@@ -108,7 +108,8 @@ def measure(path, iterations=200, skip=3):
         "vg_min_v": float(x.min()),
         "vg_headroom_v": vdd - float(x.max()),
         "idd_ua": 1e6 * mean_over(time, current, times[0], times[-1]),
-        "vc_excursion_mv": 1e3 * excursion,
+        "vc_excursion_mv": 1e3 * max(0.0, beyond),
+        "vc_margin_mv": -1e3 * beyond,
         "ones_share": float(bits.mean()),
         "iterations": len(x) - 1,
     }
@@ -122,16 +123,13 @@ def main(argv=None):
     parser.add_argument("--skip", type=int, default=3, help="samples dropped after the preset")
     parser.add_argument("--samples", help="write the sampled state and bits to this file")
     arguments = parser.parse_args(argv)
-    try:
-        figures, x, bits = measure(arguments.raw, arguments.iterations, arguments.skip)
-    except (rawfile.RawError, FitError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    if arguments.samples:
-        np.savetxt(arguments.samples, np.column_stack([x, bits]), fmt=["%.6f", "%d"], header="vg_v h")
-    return 0
+    def figures(*arguments_of_measure):
+        found, x, bits = measure(*arguments_of_measure)
+        if arguments.samples:
+            np.savetxt(arguments.samples, np.column_stack([x, bits]), fmt=["%.6f", "%d"], header="vg_v h")
+        return found
+
+    return report.figures(figures, arguments.raw, arguments.iterations, arguments.skip)
 
 
 if __name__ == "__main__":
