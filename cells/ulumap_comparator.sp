@@ -7,10 +7,11 @@ xp out in vdd vdd sg13_hv_pmos w=0.9u l=0.4u ; 3:1 for equal edges
 .subckt ulumap_comparator VDD VSS VDDD G PH2 PH2B RUNB H HD
 
 * threshold inverters
-* a 4:1 pmos to nmos ratio at equal length holds v1 within 30 mV of vdd/2 over the corners.
-* the 4 um length keeps the mid-rail current near 10 ua and gives 2.5 mV sigma of v1.
-xn1 sense G VSS VSS sg13_hv_nmos w=0.75u l=4u ; long channel keeps the mid-rail current near 10 uA
-xp1 sense G VDD VDD sg13_hv_pmos w=3u l=4u ; 4:1 to the nmos puts the trip near vdd/2
+* v1 sits near 0.47 vdd, not vdd/2, because the network gives a = 0.47 and b = 1.49.
+* that centres v1 between the levels at which three equal bits in a row become possible.
+* the 4 um length keeps the mid-rail current near 13 ua.
+xn1 sense G VSS VSS sg13_hv_nmos w=1.1u l=4u ; long channel, width sets v1 with xp1
+xp1 sense G VDD VDD sg13_hv_pmos w=3u l=4u ; 2.7:1 to the nmos puts the trip near 0.47 vdd
 xn2 data sense VSS VSS sg13_hv_nmos w=0.3u l=0.5u ; small, the load on sense sets the decision time
 xp2 data sense VDD VDD sg13_hv_pmos w=0.9u l=0.5u ; 3:1, minimum length for speed
 

@@ -45,6 +45,9 @@ Slope of the map below the target
 Clock generator and comparator
 ------------------------------
 
+Runs of three equal bits at ss_hot
+   With V1 at VDD/2 the sampled map at ss_hot held runs of three equal bits (three ones) in all four mismatch samples, and the clock-stop bench there gave a longest run of 3. The network gives a = 0.466 rather than 0.5 (an ideal-buffer run of the network alone gave 0.471), while the gain trim brings b to 1.49. Three ones in a row become possible once V1/VDD exceeds a (1 + b1) / (b1^2 b0 - 1), about 0.492 with the fitted branch slopes, and three zeros once it falls below b0^2 a / (b0^2 b1 - 1), about 0.443. V1/VDD was 0.500 at tt and 0.509 at ss_hot. The first inverter's NMOS was widened from 0.75 um to 1.1 um, which puts V1/VDD at 0.470 (tt), 0.473 (ss_cold), 0.479 (ss_hot) and 0.462 (ff_cold) in a DC sweep of the two inverters.
+
 RUN stuck high
    The internal synchroniser output was named run, which SPICE does not tell from the port RUN, so the flip-flop fought the output driver. The internal node is now running.
 
@@ -66,8 +69,8 @@ Benches
 Operating point of the whole chip
    The map bench first started from a DC operating point with the supplies up. ngspice could not find it (gmin and source stepping both failed, then the transient operating point), because the flip-flops and latches have no unique state. The supplies now ramp from zero in 0.5 us, so the first operating point is the unpowered one, and EN rises after the ramp.
 
-Timestep failure when RDY rises
-   Two of the 34 map runs of the first full sign-off run (ff_cold mismatch sample 4 and tt at 10 MHz) stopped with a timestep failure at node en about 0.2 us after EN rose, while RDY was rising. The EN pin had only gate capacitance behind its 1 kOhm source, and which runs failed changed with the wire load and the tolerances, so the failure is numerical. EN and CLK now carry 10 fF wire estimates for their routes from the pads, and the simulator options add a 1 TOhm shunt on every node (rshunt) with abstol = 1e-11 and vntol = 1e-7. Both failing runs then completed at full length.
+Timestep failures at slow logic edges
+   Two of the 34 map runs of the first full sign-off run (ff_cold mismatch sample 4 and tt at 10 MHz) stopped with a timestep failure about 0.2 us after EN rose, while RDY was rising, and the clock-stop run at ff_cold later stopped the same way while the clock-loss timer tripped. ngspice named node en each time, but en was steady, and which runs failed changed with the wire load and the tolerances, so the failures are numerical. The step before each failure was the 2 ns maximum. EN and CLK now carry 10 fF wire estimates for their routes from the pads, and the simulator options are method = gear, reltol = 1e-4, rshunt = 1e12, abstol = 1e-11, vntol = 1e-7 and trtol = 3. The two map runs completed at full length once the wire estimates, rshunt, abstol and vntol were in. The clock-stop run needed trtol = 3 as well, and then ran to 13 us, past its failure point. The tighter truncation-error control costs about a quarter more time a run.
 
 Leak on f in the clock-stop bench
    The first clock-stop bench pulled node f toward VSS through 3 MOhm for the whole run. That is about 0.5 uA, which moves C4 by about 0.75 V in one clock period, so the map stayed near the low rail from the start and the longest run of equal bits was 17. The leak now goes through an NMOS switch that the bench turns on only while the clock is stopped.
