@@ -1,8 +1,12 @@
 .subckt ulumap_bias VDD VSS EN IBN IBP IBC RDY
 
-* enable inverter
+* enable buffer
+* EN drives this one inverter alone. The inner gates hang on enbuf, so the fast swing of ready_sense
+* does not couple back into the pin, which made ngspice lose its timestep at the RDY edge.
 xinv_p enb EN VDD VDD sg13_hv_pmos w=0.6u l=0.4u ; logic inverter, minimum
 xinv_n enb EN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; logic inverter, minimum
+xbuf_p enbuf enb VDD VDD sg13_hv_pmos w=0.6u l=0.4u ; logic inverter, minimum
+xbuf_n enbuf enb VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; logic inverter, minimum
 
 * beta multiplier, k = 4, resistor on the pmos side
 * The wide pmos sit in their own n-well tied to deg, so the loop sees no body effect.
@@ -35,8 +39,8 @@ xn_ibn IBN nsum VSS VSS sg13_hv_nmos w=8u l=4u ng=4 $ 10 uA
 xn_ibc IBC nsum VSS VSS sg13_hv_nmos w=0.8u l=4u $ 1 uA
 
 * power-down clamps
-xoff_vp vp EN VDD VDD sg13_hv_pmos w=0.6u l=0.4u ; clamp, only fights leakage
-xoff_psum psum EN VDD VDD sg13_hv_pmos w=0.6u l=0.4u ; clamp, only fights leakage
+xoff_vp vp enbuf VDD VDD sg13_hv_pmos w=0.6u l=0.4u ; clamp, only fights leakage
+xoff_psum psum enbuf VDD VDD sg13_hv_pmos w=0.6u l=0.4u ; clamp, only fights leakage
 xoff_vn vn enb VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; clamp, only fights leakage
 xoff_drive vgs_drive enb VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; clamp, only fights leakage
 xoff_nsum nsum enb VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; clamp, only fights leakage
@@ -47,14 +51,14 @@ xoff_nsum nsum enb VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; clamp, only fights leak
 xp_weak sense VSS VDD VDD sg13_hv_pmos w=0.3u l=40u $ 0.4 to 1.2 uA
 xn_sense sense vn VSS VSS sg13_hv_nmos w=2u l=4u ; matches xn_diode, outruns the weak pull-up once the loop is up
 xn_kick vp sense kick VSS sg13_hv_nmos w=0.3u l=2u ; minimum width, a small kick is enough
-xn_kick_en kick EN vn VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum switch
+xn_kick_en kick enbuf vn VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum switch
 
 * ready detector
 * The output sum is compared with a ptat copy rather than with the loop current, because the
 * loop settles about 100 ns before the ctat branch. ready_sense is precharged while EN is low.
 xp_ready ready_sense vp VDD VDD sg13_hv_pmos w=1.5u l=4u $ trips near half of the final sum
 xn_ready ready_sense nsum VSS VSS sg13_hv_nmos w=2u l=4u ; copy of the output sum
-xon_ready ready_sense EN VDD VDD sg13_hv_pmos w=0.6u l=0.4u ; precharge while EN is low
+xon_ready ready_sense enbuf VDD VDD sg13_hv_pmos w=0.6u l=0.4u ; precharge while EN is low
 
 * ready nor
 xnor_p1 nor_mid1 sense VDD VDD sg13_hv_pmos w=1.5u l=0.4u ; three-high stack, widened
@@ -66,6 +70,7 @@ xnor_n3 RDY enb VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
 
 * wire loads
 xw_enb enb VSS cparasitic c=3f
+xw_enbuf enbuf VSS cparasitic c=3f
 xw_vp vp VSS cparasitic c=3f
 xw_vn vn VSS cparasitic c=3f
 xw_deg deg VSS cparasitic c=2f

@@ -72,7 +72,10 @@ xck1 CLK ckb VDD VSS ulumap_clockgen_inv
 xck2 ckb ck VDD VSS ulumap_clockgen_inv
 
 * enable and clear
-xer EN RDY enrdyb VDD VSS ulumap_clockgen_nand2
+* EN passes an input buffer first, so the gate charge of the nand does not load the pin.
+xei EN enb VDD VSS ulumap_clockgen_inv
+xeb enb enbuf VDD VSS ulumap_clockgen_inv
+xer enbuf RDY enrdyb VDD VSS ulumap_clockgen_nand2
 xed enrdyb enrdy VDD VSS ulumap_clockgen_inv
 xcl enrdyb fire clrb VDD VSS ulumap_clockgen_nor2
 xcli clrb clr VDD VSS ulumap_clockgen_inv
@@ -126,6 +129,7 @@ xv4 rund_early RUND VDDD VSS ulumap_clockgen_inv
 xw_ck ck VSS cparasitic c=4f
 xw_ckb ckb VSS cparasitic c=4f
 xw_clr clr VSS cparasitic c=3f
+xw_enbuf enbuf VSS cparasitic c=2f
 xw_clrb clrb VSS cparasitic c=3f
 xw_running running VSS cparasitic c=2f
 xw_ibc IBC VSS cparasitic c=5f ; route from the bias block

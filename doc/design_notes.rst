@@ -70,7 +70,7 @@ Operating point of the whole chip
    The map bench first started from a DC operating point with the supplies up. ngspice could not find it (gmin and source stepping both failed, then the transient operating point), because the flip-flops and latches have no unique state. The supplies now ramp from zero in 0.5 us, so the first operating point is the unpowered one, and EN rises after the ramp.
 
 Timestep failures at slow logic edges
-   Two of the 34 map runs of the first full sign-off run (ff_cold mismatch sample 4 and tt at 10 MHz) stopped with a timestep failure about 0.2 us after EN rose, while RDY was rising, and the clock-stop run at ff_cold later stopped the same way while the clock-loss timer tripped. ngspice named node en each time, but en was steady, and which runs failed changed with the wire load and the tolerances, so the failures are numerical. The step before each failure was the 2 ns maximum. EN and CLK now carry 10 fF wire estimates for their routes from the pads, and the simulator options are method = gear, reltol = 1e-4, rshunt = 1e12, abstol = 1e-11, vntol = 1e-7 and trtol = 3. The two map runs completed at full length once the wire estimates, rshunt, abstol and vntol were in. The clock-stop run needed trtol = 3 as well, and then ran to 13 us, past its failure point. The tighter truncation-error control costs about a quarter more time a run.
+   Two of the 34 map runs of the first full sign-off run (ff_cold mismatch sample 4 and tt at 10 MHz) stopped with a timestep failure about 0.2 us after EN rose, while RDY was rising, and the clock-stop run at ff_cold later stopped the same way while the clock-loss timer tripped. ngspice named node en each time, although en was steady. EN and CLK first got 10 fF wire estimates for their routes from the pads, and the simulator options became method = gear, reltol = 1e-4, rshunt = 1e12, abstol = 1e-11, vntol = 1e-7 and trtol = 3, but a later run (tt mismatch sample 2) still stopped at the RDY edge. Moving the gate of the ready precharge PMOS off the EN pin removed the failure in a diagnostic run, because the fast swing of ready_sense coupled through that gate into the pin. EN now drives one inverter in the bias and one in the clock generator, and every inner gate hangs on a buffered copy. With the buffer, the five runs that had failed (four cut to 2 us after the failure points, and the ff_cold clock-stop run to 13 us) completed both with and without trtol = 3. The options stay, at about a quarter more time a run.
 
 Leak on f in the clock-stop bench
    The first clock-stop bench pulled node f toward VSS through 3 MOhm for the whole run. That is about 0.5 uA, which moves C4 by about 0.75 V in one clock period, so the map stayed near the low rail from the start and the longest run of equal bits was 17. The leak now goes through an NMOS switch that the bench turns on only while the clock is stopped.
