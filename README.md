@@ -52,7 +52,30 @@ CLK high gives phase 1, in which the follower charges C1, C2 and the plates of C
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is a schematic figure: the blocks are simulated from their SPICE netlists with estimated wire loads, and no layout is drawn yet. Short-bench figures come from `signoff sim signoff/ulumap.toml BENCH` on commit 478bd5b at all four corners. Map figures come from the map runs of the `.ci/run` of commit 478bd5b, all 17 runs at 5 MHz and the first 10 MHz runs, read from their run folders before that CI run had finished. The worst value over the corners and samples is given, with where it occurs.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| map_b_typ (fitted slope, tt) | 1.40 to 1.60 | 1.494 (branches 1.494 and 1.504, a = 0.469) | tt |
+| map_residual_typ | at most 10 mV | 2.10 mV | tt |
+| map_b (every corner, four mismatch samples) | 1.40 to 1.60 | 1.486 to 1.498 | ff_cold sample 1, ss_cold sample 3 |
+| map_residual | at most 10 mV | 3.97 mV | ss_cold sample 3 |
+| map_vg_low | at least 0.5 V | 0.714 V | ss_cold sample 3 |
+| map_vg_high (VDD less the highest state) | at least 0.5 V | 0.874 V | ss_hot sample 4 |
+| supply_current | at most 470 uA | 353 uA | tt |
+| vc_excursion (review budget) | at most 300 mV | 0 mV (node c stays 143 mV or more inside the rails) | every run |
+| follower_gain (closed-loop gain, 0.5 V to VDD - 0.5 V) | at least 0.995 | 1.050 | every corner at 3.0 V, -40 and 125 C |
+| follower_pm (phase margin, phase 1 load) | at least 55 deg | 59.8 deg | ff_cold |
+| follower_settle (1.2 V step to 1 mV) | at most 80 ns | 35.6 ns | ss_hot |
+| follower_offset (sigma of 30 samples) | at most 3 mV | 2.31 mV | tt |
+| bias_startup | at most 5 us | 0.48 us | ss_cold |
+| model_b | at most 0.02 | not built | |
+| health_bench, health_reset, health_route, health_setup, health_hold | | not built | |
+| follower_cin_variation (review budget) | at most 5 fF | 20.6 fF, missed | ff_cold |
+| hd_setup, hd_hold (review budget) | at least 3 ns | 192.5 ns, 3.37 ns | ss_hot, ff_cold |
+| clock_stop_restart (review budget) | at most 2 | 2 | ss_hot, from `signoff sim` on commit a58650e, before the EN buffers; the CI run of commit 478bd5b holds the four corners |
+
+The closed-loop gain is 1.05 by design, set by the divider that makes up the slope lost to the network parasitics. The stretch rows on 10 MHz are printed by every sign-off run, and the entropy row waits for the model.
 
 ## Required tools
 
@@ -71,7 +94,13 @@ Figures that are not met yet, and every part of the specification that is not bu
 
 ## Run times
 
-RUN_TIMES
+One map run at tt (the preset and 203 clock periods at 5 MHz, about 45 us of simulated time) took t = 13.3 minutes on one thread in the CI run of commit 478bd5b, where eight runs share the eight cores. A whole sign-off run holds 34 map runs (four mismatch samples at each corner and the typical run, at 5 and at 10 MHz), four clock-stop runs of the same length and about 60 short runs. The last whole `.ci/run` that finished here was that of commit f0f93b9, before the truncation-error option and with the clock-stop runs failing at once, and it took 51 minutes on 8 cores. With those runs now a quarter longer and the four clock-stop runs added, a whole run of commit 478bd5b is estimated at 70 to 80 minutes. That is above the 30-minute aim of CI and within its 120-minute limit, and the sample count of the map rows is the first thing to revisit for it.
+
+Each bench's time limit in signoff/ulumap.toml is about twice its longest measured run, with one minute as the floor.
+
+![Return map at tt](doc/figures/return_map.png)
+
+The return map above holds the 200 sampled iterations of the tt map run of that CI run (schematic).
 
 ## Documents
 
