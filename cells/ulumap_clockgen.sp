@@ -54,7 +54,7 @@ xtp in vss late vdd sg13_hv_pmos w=0.9u l=0.4u ; always-on pass gate, one invert
 xka early late vdd vss ulumap_clockgen_inv
 xkb late early vdd vss ulumap_clockgen_inv
 xdo early out vdd vss ulumap_clockgen_driver
-xdb late outb vdd vss ulumap_clockgen_driver ; as xda
+xdb late outb vdd vss ulumap_clockgen_driver
 .ends ulumap_clockgen_split
 
 .subckt ulumap_clockgen_delay in out vdd vss
