@@ -5,5 +5,4 @@
 .subckt ulumap_core VDD VSS IBN IBP PH1 PH1B PH2 PH2B RUN RUNB HB VF VG FB
 xfollower VDD VSS IBN IBP VF FB VG RUNB ulumap_follower
 xswitch VDD VSS VG HB VF PH1 PH1B PH2 PH2B RUN ulumap_switchcap
-xwvg VG VSS cparasitic c=5f
 .ends ulumap_core

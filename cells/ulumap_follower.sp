@@ -111,19 +111,4 @@ xm_sleep_n gate_n awake VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; only fights lea
 xm_sleep_stack_p stack_p awake_b VDD VDD sg13_hv_pmos w=1u l=0.4u ng=1 ; only fights leakage
 xm_sleep_stack_n stack_n awake VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; only fights leakage
 
-* wire loads
-xw_tail_n tail_n VSS cparasitic c=3f
-xw_tail_p tail_p VSS cparasitic c=3f
-xw_fold_top_left fold_top_left VSS cparasitic c=3f
-xw_fold_top_right fold_top_right VSS cparasitic c=3f
-xw_fold_bottom_left fold_bottom_left VSS cparasitic c=3f
-xw_fold_bottom_right fold_bottom_right VSS cparasitic c=3f
-xw_float_top float_top VSS cparasitic c=2f
-xw_float_bottom float_bottom VSS cparasitic c=3f
-xw_gate_p gate_p VSS cparasitic c=3f
-xw_gate_n gate_n VSS cparasitic c=3f
-xw_out OUT VSS cparasitic c=5f
-xw_inp INP VSS cparasitic c=2f
-xw_sense sense VSS cparasitic c=2f
-
 .ends ulumap_follower

@@ -44,12 +44,4 @@ xpef e PH2B F VDD sg13_hv_pmos w=1.2u l=0.4u ; twice the nmos width
 * preset of f to vdd while run is low
 xpre F RUN VDD VDD sg13_hv_pmos w=0.6u l=0.4u ; small, its drain junction sits on f
 
-* wire estimates
-xwa a VSS cparasitic c=4f
-xwb b VSS cparasitic c=3f ; route and c2 bottom plate to substrate
-xwc c VSS cparasitic c=2f
-xwd d VSS cparasitic c=2.5f ; route and c3 bottom plate to substrate
-xwe e VSS cparasitic c=1.5f
-xwf F VSS cparasitic c=1.5f
-xwfg F G cparasitic c=5f ; f runs under a guard driven from g
 .ends ulumap_switchcap
