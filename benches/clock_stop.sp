@@ -2,7 +2,8 @@
 .include ../cells/ulumap.sp
 .param vdd=3.3 vddd=1.2
 .param tperiod=200n thigh={0.45*200n - 2n}
-.param tstop={0.1u + 50*200n + 45n} trestart={0.1u + 70*200n + 45n}
+* run rises near 1.6 us, so the stop comes about ten periods later
+.param tstop={0.1u + 18*200n + 45n} trestart={0.1u + 38*200n + 45n}
 
 vvdd vdd 0 pwl(0 0 0.5u {vdd})
 vvddd vddd 0 pwl(0 0 0.5u {vddd})

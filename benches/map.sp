@@ -3,7 +3,8 @@
 
 .param vdd=3.3 vddd=1.2 fclk=5e6
 .param tperiod={1/fclk} thigh={0.45/fclk - 2n}
-.param tstop={5u + 203/fclk}
+* run rises near 1.6 us; the fit needs the preset sample and 203 more, so the run ends 204 periods after 2.4 us
+.param tstop={2.4u + 204/fclk}
 
 * supplies ramp from zero, so the first operating point is the unpowered one
 vvdd vdd 0 pwl(0 0 0.5u {vdd})
@@ -28,8 +29,8 @@ xcrund rund 0 cparasitic c=10f
 .tran 0.5n {tstop} 0 2n
 
 .control
-save vdd vg h xchip.ph1 xchip.run xchip.xcore.xswitch.c vf vvdd#branch
+save vdd vddd vg h hd stb rund xchip.ph1 xchip.run xchip.xcore.xswitch.c vf vvdd#branch
 run
-write map.raw v(vdd) v(vg) v(h) v(xchip.ph1) v(xchip.run) v(xchip.xcore.xswitch.c) v(vf) i(vvdd)
+write map.raw v(vdd) v(vddd) v(vg) v(h) v(hd) v(stb) v(rund) v(xchip.ph1) v(xchip.run) v(xchip.xcore.xswitch.c) v(vf) i(vvdd)
 .endc
 .end

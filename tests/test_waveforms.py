@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from ulumap import clockstop, hdtiming, waveforms
+from ulumap import clockstop, mapfit, waveforms
 from tests import synthetic
 
 
@@ -87,17 +87,25 @@ def test_clock_stop_short_run_or_short_stop_fails(tmp_path):
     assert clockstop.main([str(tmp_path / "absent.raw")]) == 2
 
 
-def test_hd_timing_known_answer(tmp_path):
+def test_strobe_margins_known_answer():
     vddd, period = 1.2, 200e-9
     time = np.arange(0, 20 * period, 0.5e-9)
     stb = np.where((time % period) >= 100e-9, vddd, 0.0)
     hd_edges = 107e-9 + period * np.arange(20)
     hd = np.where(np.searchsorted(hd_edges, time) % 2 == 1, vddd, 0.0)
-    vectors = {"time": time, "v(vddd)": np.full(len(time), vddd), "v(stb)": stb, "v(hd)": hd,
-               "v(rund)": np.full(len(time), vddd)}
-    path = tmp_path / "hd_timing.raw"
-    synthetic.write_raw(path, vectors)
-    figures = hdtiming.measure(path)
-    assert figures["hold_ns"] == pytest.approx(7.0, abs=0.6)
-    assert figures["setup_ns"] == pytest.approx(193.0, abs=0.6)
-    assert hdtiming.main([str(tmp_path / "absent.raw")]) == 2
+    setup, hold = mapfit.strobe_margins(time, vddd, stb, hd, np.full(len(time), vddd))
+    assert hold * 1e9 == pytest.approx(7.0, abs=0.6)
+    assert setup * 1e9 == pytest.approx(193.0, abs=0.6)
+
+
+def test_strobe_margins_skip_strobes_while_rund_is_low():
+    vddd, period = 1.2, 200e-9
+    time = np.arange(0, 20 * period, 0.5e-9)
+    stb = np.where((time % period) >= 100e-9, vddd, 0.0)
+    hd = np.where((time > 2 * period + 101e-9) & (time < 3 * period) | (time > 6 * period), vddd, 0.0)
+    rund = np.where(time > 1.6 * period, vddd, 0.0)
+    setup, hold = mapfit.strobe_margins(time, vddd, stb, hd, rund)
+    assert hold * 1e9 == pytest.approx(1.0, abs=0.6)
+    rund = np.where(time > 3.1 * period, vddd, 0.0)
+    setup, hold = mapfit.strobe_margins(time, vddd, stb, hd, rund)
+    assert hold * 1e9 == pytest.approx(100.0, abs=0.6)

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import rawfile, report, waveforms
+from . import rawfile, report, waveforms, window
 
 
 class FitError(ValueError):
@@ -81,6 +81,16 @@ def mean_over(time, values, start, stop):
     return float(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
 
 
+def strobe_margins(time, vddd, stb, hd, rund):
+    """Setup and hold of HD around the rising edges of STB that come while RUND is high, in seconds."""
+    level = 0.5 * vddd
+    strobes = waveforms.crossings(time, stb, level, rising=True)
+    strobes = strobes[np.interp(strobes, time, rund) > level]
+    transitions = np.concatenate([waveforms.crossings(time, hd, level, rising=True),
+                                  waveforms.crossings(time, hd, level, rising=False)])
+    return waveforms.edge_margins(strobes, transitions)
+
+
 def measure(path, iterations=200, skip=3):
     vectors = rawfile.read(path)
     time = rawfile.vector(vectors, "time")
@@ -92,13 +102,24 @@ def measure(path, iterations=200, skip=3):
                             rawfile.vector(vectors, "xchip.ph1"), rawfile.vector(vectors, "xchip.run"), vdd)
     if len(x) < skip + iterations + 1:
         raise FitError(f"the run holds {len(x)} samples, where {skip + iterations + 1} are needed")
+
+    # sample 0 is the clamped preset, sample 1 the first state that the network makes
+    first_state = float(x[1])
     times, x, bits = times[skip:skip + iterations + 1], x[skip:skip + iterations + 1], bits[skip:skip + iterations + 1]
     result = fit(x, bits, vdd)
 
+    v1, _, _ = window.threshold(x, bits)
+    lower, upper = window.edges(result.low.slope, result.low.intercept, result.high.slope, result.high.intercept)
+
+    vddd = float(np.median(rawfile.vector(vectors, "vddd")))
+    window_time = (time >= times[0]) & (time <= times[-1])
+    setup, hold = strobe_margins(time[window_time], vddd, *(rawfile.vector(vectors, name)[window_time]
+                                                            for name in ("stb", "hd", "rund")))
+
     current = -rawfile.vector(vectors, "i(vvdd)", "vvdd#branch")
     node_c = rawfile.vector(vectors, "xchip.xcore.xswitch.c")
-    window = time >= times[0]
-    beyond = max(float(np.max(node_c[window] - vdd_trace[window])), float(np.max(-node_c[window])))
+    window_c = time >= times[0]
+    beyond = max(float(np.max(node_c[window_c] - vdd_trace[window_c])), float(np.max(-node_c[window_c])))
     figures = {
         "b_fit": result.b_fit,
         "b_low": result.low.slope,
@@ -111,6 +132,15 @@ def measure(path, iterations=200, skip=3):
         "vc_excursion_mv": 1e3 * max(0.0, beyond),
         "vc_margin_mv": -1e3 * beyond,
         "ones_share": float(bits.mean()),
+        "first_state_v": first_state,
+        "first_state_ratio": first_state / vdd,
+        "v1_ratio": v1 / vdd,
+        "window_low_ratio": lower / vdd,
+        "window_high_ratio": upper / vdd,
+        "v1_margin_mv": 1e3 * window.margin(v1, lower, upper),
+        "longest_run": waveforms.longest_run(bits[:-1]),
+        "hd_setup_ns": 1e9 * setup,
+        "hd_hold_ns": 1e9 * hold,
         "iterations": len(x) - 1,
     }
     return figures, x, bits
