@@ -29,8 +29,9 @@ xcrund rund 0 cparasitic c=10f
 .tran 0.5n {tstop} 0 2n
 
 .control
-save vdd vddd vg h hd stb rund xchip.ph1 xchip.run xchip.xcore.xswitch.c vf vvdd#branch
+* node c of the drawn core is xcore.xswitch_c in the extracted netlist and xcore.xswitch.c in the schematic
+save vdd vddd vg h hd stb rund xchip.ph1 xchip.run xchip.xcore.xswitch.c xchip.xcore.xswitch_c vf vvdd#branch
 run
-write map.raw v(vdd) v(vddd) v(vg) v(h) v(hd) v(stb) v(rund) v(xchip.ph1) v(xchip.run) v(xchip.xcore.xswitch.c) v(vf) i(vvdd)
+write map.raw
 .endc
 .end

@@ -117,7 +117,7 @@ def measure(path, iterations=200, skip=3):
                                                             for name in ("stb", "hd", "rund")))
 
     current = -rawfile.vector(vectors, "i(vvdd)", "vvdd#branch")
-    node_c = rawfile.vector(vectors, "xchip.xcore.xswitch.c")
+    node_c = rawfile.vector(vectors, "xchip.xcore.xswitch.c", "xchip.xcore.xswitch_c")
     window_c = time >= times[0]
     beyond = max(float(np.max(node_c[window_c] - vdd_trace[window_c])), float(np.max(-node_c[window_c])))
     figures = {
