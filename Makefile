@@ -1,7 +1,10 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAP_RUN := build/signoff/ulumap.sim.map/spec/map/tt
+CROSSING_BENCHES := follower_dc follower_ac follower_step bias_start comparator_threshold map
+CORNERS := tt ss_cold ss_hot ff_cold
+PYTHON_EXE ?= python3
 
-.PHONY: all map check test signoff clean
+.PHONY: all map layout check test signoff crossings sweep10 clean
 
 all: map
 
@@ -9,13 +12,30 @@ map:
 	signoff sim signoff/ulumap.toml map --corner tt --samples 0
 	python3 -m ulumap.plots returnmap $(MAP_RUN)/samples.txt doc/figures/return_map.png
 
+layout:
+	$(PYTHON_EXE) layout/ulumap_core.py build/gds/ulumap_core.gds
+
 test:
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# outside the sign-off: short benches and a map run at the crossings of the ranges
+crossings: layout
+	mkdir -p build/crossings
+	python3 -m ulumap.crossings corners crossings/crossings.toml | xargs -P 6 -n 3 sh -c \
+	  'signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$0 --samples 0 --at vdd=$$1 --at temp=$$2 --at fclk=5e6 -j 1 --out build/crossings/$$0 > build/crossings/$$0.log 2>&1; true'
+	python3 -m ulumap.crossings report crossings/crossings.toml build/crossings doc/crossings.rst
+
+# outside the sign-off: the map with mismatch samples at 10 MHz
+sweep10: layout
+	mkdir -p build/sweep10
+	for corner in $(CORNERS); do echo $$corner; done | xargs -P 4 -I CORNER sh -c \
+	  'signoff sim signoff/ulumap.toml map --corner CORNER --samples 4 --at fclk=1e7 -j 2 --out build/sweep10/CORNER > build/sweep10/CORNER.log 2>&1; true'
+	python3 -m ulumap.crossings sweep signoff/ulumap.toml build/sweep10 doc/sweep_10mhz.rst
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 * follower loop gain through the core at the phase 1 load
+.include ../cells/ulumap_bias.sp
 .param vdd=3.3
 
 vvdd vdd 0 {vdd}

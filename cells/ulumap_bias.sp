@@ -60,24 +60,12 @@ xp_ready ready_sense vp VDD VDD sg13_hv_pmos w=1.5u l=4u $ trips near half of th
 xn_ready ready_sense nsum VSS VSS sg13_hv_nmos w=2u l=4u ; copy of the output sum
 xon_ready ready_sense enbuf VDD VDD sg13_hv_pmos w=0.6u l=0.4u ; precharge while EN is low
 
-* ready schmitt trigger
-* ready_sense crosses mid-rail slowly, and a plain gate there gave RDY a slow edge that sat the enable gates
-* and the run synchroniser of the clock generator in their linear region together.
-xready_p1 ready_stack_p ready_sense VDD VDD sg13_hv_pmos w=0.6u l=0.4u ; logic stack, twice minimum
-xready_p2 ready_ok ready_sense ready_stack_p VDD sg13_hv_pmos w=0.6u l=0.4u ; logic stack, twice minimum
-xready_n2 ready_ok ready_sense ready_stack_n VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
-xready_n1 ready_stack_n ready_sense VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
-xready_pf ready_stack_p ready_ok VSS VDD sg13_hv_pmos w=0.3u l=0.4u ; minimum, sets the hysteresis with the stack
-xready_nf ready_stack_n ready_ok VDD VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum, sets the hysteresis with the stack
-xready_ip ready_late ready_ok VDD VDD sg13_hv_pmos w=0.6u l=0.4u ; logic inverter, minimum
-xready_in ready_late ready_ok VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; logic inverter, minimum
-
 * ready nor
 xnor_p1 nor_mid1 sense VDD VDD sg13_hv_pmos w=1.5u l=0.4u ; three-high stack, widened
-xnor_p2 nor_mid2 ready_late nor_mid1 VDD sg13_hv_pmos w=1.5u l=0.4u ; three-high stack, widened
+xnor_p2 nor_mid2 ready_sense nor_mid1 VDD sg13_hv_pmos w=1.5u l=0.4u ; three-high stack, widened
 xnor_p3 RDY enb nor_mid2 VDD sg13_hv_pmos w=1.5u l=0.4u ; three-high stack, widened
 xnor_n1 RDY sense VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
-xnor_n2 RDY ready_late VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xnor_n2 RDY ready_sense VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
 xnor_n3 RDY enb VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
 
 * wire loads
@@ -93,8 +81,6 @@ xw_nsum nsum VSS cparasitic c=3f
 xw_sense sense VSS cparasitic c=2f
 xw_kick kick VSS cparasitic c=1f
 xw_ready_sense ready_sense VSS cparasitic c=2f
-xw_ready_ok ready_ok VSS cparasitic c=1f
-xw_ready_late ready_late VSS cparasitic c=1f
 xw_nor_mid1 nor_mid1 VSS cparasitic c=1f
 xw_nor_mid2 nor_mid2 VSS cparasitic c=1f
 

@@ -89,8 +89,8 @@ xm_out_p OUT gate_p VDD VDD sg13_hv_pmos w=16u l=0.5u ng=2 ; 95 ua quiescent, vg
 xm_out_n OUT gate_n VSS VSS sg13_hv_nmos w=6u l=0.5u ng=2 ; 95 ua quiescent, vgs leaves cascode headroom
 
 * cascoded miller compensation
-xc_miller_top OUT fold_top_right cap_cmim w=10.3u l=10.3u ; 160 ff, sets the crossover near 40 mhz
-xc_miller_bottom OUT fold_bottom_right cap_cmim w=10.3u l=10.3u ; 160 ff, sets the crossover near 40 mhz
+xc_miller_top OUT fold_top_right cap_cmim w=12u l=12u ; 216 ff, 62 degrees at ff_cold with the drawn wiring
+xc_miller_bottom OUT fold_bottom_right cap_cmim w=12u l=12u ; 216 ff, matches xc_miller_top
 
 * preset clamp
 * gate_p is parked at VDD so that the output pmos stays off while OUT is held at VSS.

@@ -1,0 +1,23 @@
+"""Picture of the drawn core for the documents: python layout/plot_layout.py GDS PNG."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+
+def main(gds, png, width=1600, height=720):
+    view = lay.LayoutView()
+    view.load_layout(gds)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.save_image(png, width, height)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: plot_layout.py GDS PNG")
+    main(sys.argv[1], sys.argv[2])
