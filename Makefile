@@ -1,6 +1,6 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAP_RUN := build/signoff/ulumap.sim.map/spec/map/tt
-CROSSING_BENCHES := follower_dc follower_ac follower_step bias_start comparator_threshold map
+CROSSING_BENCHES := follower_dc follower_ac follower_step bias_start comparator_threshold
 CORNERS := tt ss_cold ss_hot ff_cold
 PYTHON_EXE ?= python3
 
@@ -27,7 +27,9 @@ check: test signoff
 crossings: layout
 	mkdir -p build/crossings
 	python3 -m ulumap.crossings corners crossings/crossings.toml | xargs -P 6 -n 3 sh -c \
-	  'signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$0 --samples 0 --at vdd=$$1 --at temp=$$2 --at fclk=5e6 -j 1 --out build/crossings/$$0 > build/crossings/$$0.log 2>&1; true'
+	  '{ signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$0 --samples 0 --at vdd=$$1 --at temp=$$2 -j 1 --out build/crossings/$$0/short; \
+	     signoff sim crossings/crossings.toml map --corner $$0 --samples 0 --at vdd=$$1 --at temp=$$2 --at fclk=5e6 -j 1 --out build/crossings/$$0/map; \
+	   } > build/crossings/$$0.log 2>&1; true'
 	python3 -m ulumap.crossings report crossings/crossings.toml build/crossings doc/crossings.rst
 
 # outside the sign-off: the map with mismatch samples at 10 MHz
