@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that is now in the netlist or bench. Figures come from schematic runs.
+Each entry is a failure met while the design was built, with its cause and the fix that is now in the netlist, layout or bench. The entries of the first cut give schematic figures from runs of the tree of the time and name no run. Later entries name the run that made each figure and say whether it comes from the schematic or the extracted core.
 
 Bias
 ----
@@ -37,10 +37,44 @@ Weak preset park
    With a 2 um park PMOS, gate_p sat only 0.27 V below VDD at ss_cold while it fought the 40 uA cascode current. The device was widened to 4 um.
 
 Input capacitance over the range
-   The capacitance on INP rises by about 12 fF where the NMOS pair hands over near 0.7 V and by about 19 fF near VDD - 0.8 V, where each pair is in moderate inversion with its tail in triode. The PMOS well is bootstrapped to the common source and the loads are degenerated, but the span is still 17.7 to 20.6 fF against 5 fF. A quarter of the pair area would meet it and would put the offset sigma near 5 mV against the 3 mV row, so the miss stands on the pending list.
+   The capacitance on INP rises by about 12 fF where the NMOS pair hands over near 0.7 V and by about 19 fF near VDD - 0.8 V, where each pair is in moderate inversion with its tail in triode. The PMOS well is bootstrapped to the common source and the loads are degenerated, but the span is 17.7 to 20.6 fF against 5 fF over the four corners (schematic, follower_cin with `signoff sim` on commit 7295653). Probes on the two INP gates showed that the whole variation is the two input devices: with hv devices a pair must turn off inside 0.5 V to VDD - 0.5 V, and while it does its source is pinned and its channel charge is taken from f. Three attempts are recorded, none adopted (schematic, in scratch copies of the follower, same benches):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - cin_variation_ff (tt, ss_cold, ss_hot, ff_cold)
+        - Offset sigma (tt)
+        - Cost
+      * - A quarter of the pair area
+        - meets 5 fF
+        - near 5 mV, misses the 3 mV row
+        - none
+      * - Drains bootstrapped from the common source through cascodes and level shifters
+        - 21.2, 20.2, 20.3, 22.4
+        - 2.04 mV
+        - 8 devices, 20 uA
+      * - Pair wells driven from the output, pairs reshaped to the same area and short channels, Miller capacitors doubled
+        - 12.6, 10.3, 13.3, 12.6
+        - 2.96 mV
+        - an isolated p-well, 2 bias units, 2 rppd, 213 um2 more MIM, 13 uA
+
+   The row stays on the pending list at 17.7 to 20.6 fF. Its cost to the map is inside the whole-circuit figures, which carry the real input: on the extracted core the branch slopes differ by 0.006 at tt and the residual is 1.6 mV at tt and 2.3 mV at ss_hot (5 MHz map runs of the option comparison below), against 10 mV.
 
 Slope of the map below the target
    The first whole-circuit run at tt gave b_fit = 1.439 (branch slopes 1.439 and 1.465) with a unity-gain follower, against the aim of 1.50 +- 0.02. The network parasitics took about 0.033 (a run with an ideal buffer stand-in gave 1.467) and the varying input capacitance of the follower most of the rest. The feedback input now reaches the pairs through a divider of 21 equal rhigh units, one over twenty, so the closed-loop gain is 1.05. The gain row has only a lower bound, and the offset bench reads the pair input behind the divider.
+
+Drawn core
+----------
+
+Parasitics of the switch network above their budgets
+   The extracted core (`signoff run signoff/ulumap_core.toml` on commit 63d992d) puts 8.0 fF from node b to the rails, 8.8 fF from c, 9.9 fF from d and 8.1 fF from e, against budgets of 8, 5, 4 and 4 fF. The three Metal5 bottom plates of C3 alone give d about 6 fF, and every capacitor's units spread over three rows of the array to keep its centroid at the centre. Node F carries 7.2 fF to the rails and 13.2 fF to the shield on VG. The map slope fell from 1.52 and 1.51 on the schematic without wire loads to 1.475 and 1.469 on the extracted core at tt, and a from 0.486 to 0.439. V1 was not moved and the gain divider was not retuned: the window in which no three equal bits can follow is centred near a VDD, and with the extracted slopes it runs from 0.442 to 0.503 VDD at tt, so V1 at 0.472 VDD sits 99 mV inside it (5 MHz map, option comparison below).
+
+Phase margin lost to the follower's wiring
+   The first drawn follower gave core_follower_pm of 45.7 degrees at ff_cold, against 61.6 on the schematic without wire loads, with the mid-range crossover at 105 MHz (`signoff run signoff/ulumap_core.toml` on the first assembly). The class-AB nets ran between the two halves of the follower on Metal3 tracks 0.8 um apart, which gave 18 fF from float_bottom to float_top, 17 fF from gate_p to float_bottom and 16 fF from gate_p to gate_n, and gate_p carried 54 fF in all. The nets were moved to Metal4 feeds at least 1.8 um apart and single Metal3 spines near their devices, which brought gate_p to 17 fF and the margin to 52.3 degrees. The rest is capacitance to the rails that the floorplan sets, so the Miller capacitors were enlarged from 160 to 216 fF. The drawn core now gives 64.9, 65.8, 66.0 and 62.1 degrees at tt, ss_cold, ss_hot and ff_cold, and the extracted follower settles a 1.2 V step in 39.4 ns or less (follower_step on that netlist, four corners).
+
+Node c under its extracted name
+   The first map run on the extracted core stopped at its write command, because node c of the drawn core is xcore.xswitch_c in the flat extracted netlist and xcore.xswitch.c in the schematic, and signoff does not rename saved vectors. The deck now saves both names, ngspice skips the one that is absent, and the post step reads whichever is there.
 
 Clock generator and comparator
 ------------------------------
@@ -74,6 +108,33 @@ Timestep failures at slow logic edges
 
 Leak on f in the clock-stop bench
    The first clock-stop bench pulled node f toward VSS through 3 MOhm for the whole run. That is about 0.5 uA, which moves C4 by about 0.75 V in one clock period, so the map stayed near the low rail from the start and the longest run of equal bits was 17. The leak now goes through an NMOS switch that the bench turns on only while the clock is stopped.
+
+Timestep failures at reltol = 1e-3
+   At reltol = 1e-3 the map run stopped with a timestep too small between 1.2 and 5 us, and ngspice named node en or clk. Those are only the first nodes in its list; each failing point was a regenerative event in the clock generator. The bias and clock generator alone failed at the RDY edge (1.23 us), and two of the clock generator's flip-flops alone, clocked from a pulse through 1 kOhm, failed within 0.5 us. Without their keepers the flip-flops ran 20 us, with 10 ns clock edges they ran, and with the charge tolerance of ngspice lowered from its default of 1e-14 C to 1e-16 C they ran too. Every logic node of the clock generator swings only about 3 to 10 fC, which suggests that at the default the truncation-error check does not follow a keeper or a cross-coupled pair through its regeneration and the step runs across it. A Schmitt trigger on the ready detector first removed the RDY case, but with the lower charge tolerance it became the one failing start-up of thirteen on the extracted core, so it was taken out again. With chgtol = 1e-16 and the plain ready gate, thirteen start-ups to 3 us (four corners with two mismatch samples each, the typical run, and the four 10 MHz runs, extracted core) all ran.
+
+Simulator options of the long runs
+   Accepted time points of the map run fall mostly within 10 ns after each clock edge (about 190 after the rising edge and 230 after the falling one out of 550 a period at reltol = 1e-4), and 86 % of the run time is spent evaluating the devices. The options are now klu, method = gear, reltol = 1e-3, chgtol = 1e-16, rshunt = 1e12, abstol = 1e-11 and vntol = 1e-7, with trtol at its default. A 7 us run took 65.5 s against 91.8 s with the old options (reltol = 1e-4, trtol = 3); KLU alone saves about 6 %, trtol = 15 failed at 10 MHz, and method = trap failed at the first clock edges. Two runs of the chaotic map follow different orbits, so their fitted slopes differ by the spread of the sampled states: the solver alone (KLU against the default, same tolerances) moved the branch slopes at tt by 0.0025 and 0.0028. The options were therefore compared at the same states, with python3 -m ulumap.mapcompare, which fits each branch of the reference run with a cubic and takes the slope and rms of the other run's deviation from it. On the extracted core (map runs with `signoff sim` on commit b73b7d3, reference with the old options):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Change of the low and high branch slope
+        - Residual, reference and new
+      * - tt, 5 MHz
+        - -0.00004, -0.00020
+        - 1.63 mV, 1.58 mV
+      * - ss_hot, 5 MHz
+        - -0.00001, -0.00015
+        - 2.29 mV, 2.27 mV
+      * - tt, 10 MHz
+        - -0.00004, -0.00005
+        - 1.61 mV, 1.56 mV
+      * - ss_hot, 10 MHz
+        - -0.00024, -0.00052
+        - 2.54 mV, 2.68 mV
+
+   Every change is below 0.002 in slope and 0.2 mV in residual. The fitted b_fit of the two runs differs by up to 0.0026 (ss_hot, 5 MHz), which is the spread of the orbits.
 
 A parameter named ln
    A .param called ln shadows the built-in function and breaks the PSP model cards with "Undefined parameter [l]". Bench parameters avoid the names of ngspice functions.

@@ -87,3 +87,38 @@ A second reading of the plan, again without simulation, found two cases in the r
      - degrades margin
      - Reset is asserted asynchronously and released through two flip-flops clocked by STB, and the flow constrains recovery and removal from RUND to STB.
      - health monitor reset test and flow (not built yet, listed as pending)
+
+Third reading
+-------------
+
+The plan for the drawn core, the model and the monitor was read against the netlists and benches of the first cut. No circuit was simulated for it. The window and noise cases were worked in a small script of the ideal map.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - Once the core is drawn its schematics lose their wire estimates, and the extracted core is flat. A model that runs ulumap_switchcap alone then sees none of the wiring of nodes a to f, which is worth about -0.016 of b with the follower gain at 1.05, so the model's branches sit near 1.51 and 1.52 against the transistors' 1.49 and 1.50 and the model error exceeds 0.02. Injection was also counted twice, once in the clocked network run and again in the input charge curve.
+     - blocks model_b
+     - The network run of the model carries the wiring capacitance of nodes a to f read from the extracted core. Injection comes from the clocked network run alone. The model error is the larger of the two per-branch differences, and both fits print their branch slopes.
+     - model_b (not built yet, listed as pending)
+   * - R12
+     - With a = 0.469, three zeros become possible once V1 falls below a b^2 / (b^3 - 1) and three ones once it rises above a (b + 1) / (b^3 - 1). At b = 1.512 that window is 0.437 to 0.479 VDD, and at b = 1.470 it is 0.466 to 0.532 VDD, so an aim of b = 1.50 +- 0.02 can put V1 outside it. A slope retuned after extraction to 1.515 gives runs of three ones after a restart in about two thirds of noisy runs.
+     - degrades margin
+     - The map post step prints V1 (between the highest sampled state with h = 0 and the lowest with h = 1), the window edges from the two fitted branches, the margin of V1 to the nearer edge and the longest run of equal bits in its 200 bits. The project holds the longest run to 2 and the margin to 0 mV or more at every corner and sample.
+     - map_longest_run, map_v1_margin, clock_stop_restart
+   * - R13
+     - The host ties EN high, or raises VDD and EN before VDDD. END is high as soon as VDDD is up and never falls, and RUND resets only the tests and READY, so ALARM powers up unknown. At 1, READY never rises until EN is toggled. Every bench raises EN after both supplies, so none meets the case.
+     - degrades margin
+     - The clock generator holds END low until VDDD has been valid for about 1 us, through an RC delay and an inverter on VDDD. EN stays the only clear of ALARM. The health bench and the reset test start with en low at power-up, and a short transistor bench raises EN before VDDD.
+     - end_power_on, health monitor bench and reset test (not built yet, listed as pending)
+   * - R14
+     - A map run took 13 to 16 minutes on one thread and the first cut's clean-clone CI about 80 minutes on 8 cores. The model bench and its planted fault add about 52 core-minutes, extraction adds to every run through the core, and even one mismatch sample a corner leaves 240 to 300 core-minutes of long runs.
+     - degrades margin
+     - The 10 MHz stretch rows run at the four corners without mismatch samples, and the 10 MHz mismatch sweep is a make target outside CI. The long decks are cut to the periods that they judge. The simulator tolerances are set from a measured comparison of b, both branch slopes and the residual. One extracted map run is timed before the layout key goes into the sign-off.
+     - run times in README
