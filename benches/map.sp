@@ -31,7 +31,13 @@ xcrund rund 0 cparasitic c=10f
 .control
 * node c of the drawn core is xcore.xswitch_c in the extracted netlist and xcore.xswitch.c in the schematic
 save vdd vddd vg h hd stb rund xchip.ph1 xchip.run xchip.xcore.xswitch.c xchip.xcore.xswitch_c vf vvdd#branch
+
+* start-up at the sign-off tolerance, the 204 periods after it at reltol = 1e-3
+* Timestep failures at reltol = 1e-3 fell on the start-up edges of RDY and the run synchroniser.
+stop when time=2.4u
 run
+option reltol=1e-3
+resume
 write map.raw
 .endc
 .end
