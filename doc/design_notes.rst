@@ -113,7 +113,7 @@ Timestep failures at reltol = 1e-3
    At reltol = 1e-3 the map run stopped with a timestep too small between 1.2 and 5 us, and ngspice named node en or clk. Those are only the first nodes in its list; each failing point was an edge of the start-up logic. The bias and clock generator alone failed at the RDY edge (1.23 us), and two of the clock generator's flip-flops alone, clocked from a pulse through 1 kOhm, failed within 0.5 us. Without their keepers the flip-flops ran 20 us, with 10 ns clock edges they ran, and with the charge tolerance of ngspice lowered from its default of 1e-14 C to 1e-16 C they ran too. Every logic node of the clock generator swings only about 3 to 10 fC, which suggests that at the default the truncation-error check does not follow a keeper or a cross-coupled pair through its regeneration and the step runs across it. A Schmitt trigger on the ready detector first removed the RDY case, but with the lower charge tolerance it became the one failing start-up of thirteen on the extracted core, so it was taken out again. With chgtol = 1e-16 the map run of the crossing sf_cold_3v6 still stopped at the RDY edge (1.22 us, extracted core). A buffer on RDY in the clock generator removed that case, but three of 24 start-ups to 3 us at the twelve crossings (5 and 10 MHz) then failed at the RDY edge or the first synchroniser edges (1.22 to 1.37 us), and one such deck passed or failed with nothing changed but the list of saved vectors. No circuit change removed these failures, so the long decks run their start-up at the sign-off tolerance (reltol = 1e-4) and loosen it to 1e-3 only for the periods that they judge (ngspice stop, option and resume in the deck).
 
 Simulator options of the long runs
-   Accepted time points of the map run fall mostly within 10 ns after each clock edge (about 190 after the rising edge and 230 after the falling one out of 550 a period at reltol = 1e-4), and 86 % of the run time is spent evaluating the devices. The sign-off options are now klu, method = gear, reltol = 1e-4, chgtol = 1e-16, rshunt = 1e12, abstol = 1e-11 and vntol = 1e-7, with trtol at its default, and the map and clock-stop decks run at reltol = 1e-3 after their start-up. A 7 us run at reltol = 1e-3 took 65.5 s against 91.8 s with the old options (reltol = 1e-4, trtol = 3). KLU alone saves about 6 %, trtol = 15 failed at 10 MHz, and method = trap failed at the first clock edges. Two runs of the chaotic map follow different orbits, so their fitted slopes differ by the spread of the sampled states: the solver alone (KLU against the default, same tolerances) moved the branch slopes at tt by 0.0025 and 0.0028. The options were therefore compared at the same states, with python3 -m ulumap.mapcompare, which fits each branch of the reference run with a cubic and takes the slope and rms of the other run's deviation from it. On the extracted core, whole runs at reltol = 1e-3 (map runs with `signoff sim` on commit b73b7d3) against the old options gave:
+   A 7 us map run at the old options (reltol = 1e-4, trtol = 3, tt, schematic) took 16,979 accepted and 6,144 rejected time points and 78,077 Newton iterations, so about 550 accepted points a period, a rejected step for every three accepted ones and 3.4 iterations a point. The accepted points fall mostly within 10 ns after each clock edge (about 190 after the rising edge and 230 after the falling one), and 86 % of the run time is spent evaluating the devices. The sign-off options are now klu, method = gear, reltol = 1e-4, chgtol = 1e-16, rshunt = 1e12, abstol = 1e-11 and vntol = 1e-7, with trtol at its default, and the map and clock-stop decks run at reltol = 1e-3 after their start-up. A 7 us run at reltol = 1e-3 took 65.5 s against 91.8 s with the old options (reltol = 1e-4, trtol = 3). KLU alone saves about 6 %, trtol = 15 failed at 10 MHz, and method = trap failed at the first clock edges. Two runs of the chaotic map follow different orbits, so their fitted slopes differ by the spread of the sampled states: the solver alone (KLU against the default, same tolerances) moved the branch slopes at tt by 0.0025 and 0.0028. The options were therefore compared at the same states, with python3 -m ulumap.mapcompare, which fits each branch of the reference run with a cubic and takes the slope and rms of the other run's deviation from it. On the extracted core, whole runs at reltol = 1e-3 (map runs with `signoff sim` on commit b73b7d3) against the old options gave:
 
    .. list-table::
       :header-rows: 1

@@ -57,13 +57,6 @@ class Top:
         self.cell.shapes(self.layer(layer, TEXT)).insert(db.Text(net, db.Trans(box.center())))
 
 
-def only(pins, net, layer, test=lambda box: True):
-    boxes = [box for pin_layer, box in pins[net] if pin_layer == layer and test(box)]
-    if len(boxes) != 1:
-        raise RuntimeError(f"expected one {layer} pin of {net}, found {len(boxes)}")
-    return boxes[0]
-
-
 def draw(layout):
     top = Top(layout)
     switch_cell, switch_pins = switchcap.draw(layout)
@@ -71,9 +64,9 @@ def draw(layout):
     south = switch_cell.dbbox().bottom
 
     # follower placed with INP level with F
-    f_pin = microns(only(switch_pins, "F", "Metal3"))
-    g_pin = microns(only(switch_pins, "G", "Metal4"))
-    inp = microns(only(follower_pins, "INP", "Metal2"))
+    f_pin = microns(follower.find(switch_pins, "F", "Metal3"))
+    g_pin = microns(follower.find(switch_pins, "G", "Metal4"))
+    inp = microns(follower.find(follower_pins, "INP", "Metal2"))
     f_y = (f_pin[1] + f_pin[3]) / 2
     g_y = (g_pin[1] + g_pin[3]) / 2
     east = f_pin[2]
@@ -96,7 +89,7 @@ def draw(layout):
     top.rect("Metal4", g_pin[0], g_y - g_half, via_x + 0.7, g_y + g_half)
 
     # g down the gap and under the follower to OUT
-    out = moved(only(follower_pins, "OUT", "Metal2"))
+    out = moved(follower.find(follower_pins, "OUT", "Metal2"))
     out_x = (out[0] + out[2]) / 2
     g_x = east + 0.9
     g_run = follower_y - G_DROP
@@ -110,21 +103,21 @@ def draw(layout):
 
     # follower ports down to the south edge
     for port, net in FOLLOWER_PORTS.items():
-        stub = moved(only(follower_pins, net, "Metal2", lambda box: box.bottom == 0 and box.top < um(1)))
+        stub = moved(follower.find(follower_pins, net, "Metal2", lambda box: box.bottom == 0 and box.top < um(1)))
         top.rect("Metal2", stub[0], south, stub[2], stub[3])
         top.label(port, "Metal2", top.rect("Metal2", stub[0], south, stub[2], south + 1.0))
 
     # supply straps across the gap
     for net in ("VSS", "VDD"):
-        rail = microns(only(switch_pins, net, "Metal1"))
-        part = moved(only(follower_pins, net, "Metal1", lambda box: box.left == 0))
+        rail = microns(follower.find(switch_pins, net, "Metal1"))
+        part = moved(follower.find(follower_pins, net, "Metal1", lambda box: box.left == 0))
         west = rail[2] - 0.5
         low, high = min(rail[1], part[1]), max(rail[3], part[3])
         top.label(net, "Metal1", top.rect("Metal1", west, low, west + STRAP_WIDTH, high))
 
     # switch network ports
     for net in SWITCH_PORTS:
-        box = only(switch_pins, net, "Metal2")
+        box = follower.find(switch_pins, net, "Metal2")
         top.cell.shapes(top.layer("Metal2")).insert(box)
         top.label(net, "Metal2", box)
     return top.cell
