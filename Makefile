@@ -4,7 +4,7 @@ CROSSING_BENCHES := follower_dc follower_ac follower_step bias_start comparator_
 CORNERS := tt ss_cold ss_hot ff_cold
 PYTHON_EXE ?= python3
 
-.PHONY: all map layout check test signoff crossings sweep10 clean
+.PHONY: all map layout figures check test signoff crossings sweep10 clean
 
 all: map
 
@@ -14,6 +14,9 @@ map:
 
 layout:
 	$(PYTHON_EXE) layout/ulumap_core.py build/gds/ulumap_core.gds
+
+figures: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/gds/ulumap_core.gds doc/figures/ulumap_core_layout.png
 
 test:
 	python3 -m pytest -q tests

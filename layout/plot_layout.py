@@ -6,7 +6,7 @@ import sys
 import klayout.lay as lay
 
 
-def main(gds, png, width=1600, height=720):
+def main(gds, png, width=1200, height=540):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))

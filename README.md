@@ -29,7 +29,7 @@ The circuit is first described in "A Truly Random Source Circuit Based on Chaoti
 | ulumap_comparator | long-channel threshold inverter, latch transparent in phase 2 and reset in the preset, slow plate b driver, HD on VDDD |
 | ulumap_follower | complementary input pairs, folded cascode with degenerated loads, Monticelli class-AB output, cascoded Miller compensation, preset clamp, 1:20 gain divider |
 | ulumap_switchcap | C1 to C4 as ten 133 fF units, transmission gates of both phases, preset of node f, guard of f driven from g |
-| ulumap_core | follower and switch network, the block that will be drawn |
+| ulumap_core | follower and switch network, the drawn block |
 
 The top level, cells/ulumap.sp, joins the blocks and is included by the testbenches. It brings node f out as VF for the benches.
 
@@ -48,34 +48,53 @@ The top level, cells/ulumap.sp, joins the blocks and is included by the testbenc
 | STB | output | VDDD CMOS | rises when phase 1 ends. It does not toggle while RUN is low |
 | RUND | output | VDDD CMOS | RUN in the core domain, low during the preset |
 
-CLK high gives phase 1, in which the follower charges C1, C2 and the plates of C3 to the state and the latched bit drives plate b of C2. CLK low gives phase 2, in which the charge is redistributed onto C4 and the follower tracks the new state while the latch is transparent. The phases do not overlap by 3 to 6 ns. While RUN is low, phase 1 is held, the follower output is clamped to VSS, the latch is reset and node f is pulled to VDD, so the first phase 2 after the preset puts the state at VDD/2. RUN rises on a falling CLK edge once EN and RDY are high, and falls when EN falls or when CLK stops at one level for about 2 us. The health monitor that will take HD, STB and RUND and give ALARM and READY is not built yet, and the first bits after every preset are predictable, so no bit is for use until that monitor has passed its start-up test.
+CLK high gives phase 1, in which the follower charges C1, C2 and the plates of C3 to the state and the latched bit drives plate b of C2. CLK low gives phase 2, in which the charge is redistributed onto C4 and the follower tracks the new state while the latch is transparent. The phases do not overlap by 3 to 6 ns. While RUN is low, phase 1 is held, the follower output is clamped to VSS, the latch is reset and node f is pulled to VDD. The first phase 2 after the preset redistributes that charge, and the follower's input and the guard of f couple more charge onto f as the follower leaves its clamp, so the first state is not VDD/2 but 2.10 V (0.636 VDD) at tt, 1.85 to 1.88 V (0.62 to 0.63 VDD) at ss_cold and ss_hot and 2.34 to 2.38 V (0.65 to 0.66 VDD) at ff_cold, over the nominal runs and mismatch samples of the sign-off (extracted core, the .ci/run of commit 2060cfa). RUN rises on a falling CLK edge once EN and RDY are high, and falls when EN falls or when CLK stops at one level for about 2 us. The health monitor that will take HD, STB and RUND and give ALARM and READY is not built yet, and the first bits after every preset are predictable, so no bit is for use until that monitor has passed its start-up test.
+
+## Drawn core
+
+ulumap_core, the follower with the switch network and its capacitors, is drawn by layout/ulumap_core.py, a klayout.db script that places the kit's PCells one at a time and writes build/gds/ulumap_core.gds (`make layout`). The capacitor array is a 5 by 7 array of 133 fF units with a ring of dummies, in which C1, C2, C3 and C4 each have their centroid at the centre and C4 is the centre unit. The switches stand in a column east of the array, and node f runs straight to the follower's input under a shield tied to g. The follower is drawn in two parts: the input pairs (common centroid, split into halves, dummies at the ends) and the folded cascode with its degeneration on the west, and the bias, the class-AB stacks and control, the output stage, the Miller capacitors and the 21-unit rhigh divider (top unit in the middle) on the east. The sign-off configuration signoff/ulumap_core.toml runs the kit's DRC, LVS and capacitance extraction on it and judges core_follower_pm on the extracted netlist, and signoff/ulumap.toml simulates every bench through the core on that extracted netlist.
+
+| Figure | Value |
+|---|---|
+| size | 244.95 um by 104.4 um |
+| ulumap_core.area_um2 | 25,573 um2 |
+| ulumap_core.wiring_fF (extracted wiring capacitance) | 668.9 fF |
+
+![Layout of ulumap_core](doc/figures/ulumap_core_layout.png)
 
 ## Results
 
-Every figure below is a schematic figure: the blocks are simulated from their SPICE netlists with estimated wire loads, and no layout is drawn yet. Short-bench figures come from `signoff sim signoff/ulumap.toml BENCH` on commit 478bd5b at all four corners. Map figures come from the map runs of the `.ci/run` of commit 478bd5b, all 17 runs at 5 MHz and the first 10 MHz runs, read from their run folders before that CI run had finished. The worst value over the corners and samples is given, with where it occurs.
+The figures below come from the clean-clone `.ci/run` of commit 2060cfa (`signoff run` on signoff/ulumap.toml and signoff/ulumap_core.toml). Every bench that passes through ulumap_core simulates its extracted layout (capacitance only); the bias, clock generator and comparator are simulated from their schematics with estimated wire loads. The model and the health monitor are not built yet. The worst value over the corners and samples is given, with where it occurs.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| map_b_typ (fitted slope, tt) | 1.40 to 1.60 | 1.494 (branches 1.494 and 1.504, a = 0.469) | tt |
-| map_residual_typ | at most 10 mV | 2.10 mV | tt |
-| map_b (every corner, four mismatch samples) | 1.40 to 1.60 | 1.486 to 1.498 | ff_cold sample 1, ss_cold sample 3 |
-| map_residual | at most 10 mV | 3.97 mV | ss_cold sample 3 |
-| map_vg_low | at least 0.5 V | 0.714 V | ss_cold sample 3 |
-| map_vg_high (VDD less the highest state) | at least 0.5 V | 0.874 V | ss_hot sample 4 |
-| supply_current | at most 470 uA | 353 uA | tt |
-| vc_excursion (review budget) | at most 300 mV | 0 mV (node c stays 143 mV or more inside the rails) | every run |
-| follower_gain (closed-loop gain, 0.5 V to VDD - 0.5 V) | at least 0.995 | 1.050 | every corner at 3.0 V, -40 and 125 C |
-| follower_pm (phase margin, phase 1 load) | at least 55 deg | 59.8 deg | ff_cold |
-| follower_settle (1.2 V step to 1 mV) | at most 80 ns | 35.6 ns | ss_hot |
-| follower_offset (sigma of 30 samples) | at most 3 mV | 2.31 mV | tt |
-| bias_startup | at most 5 us | 0.48 us | ss_cold |
-| model_b | at most 0.02 | not built | |
-| health_bench, health_reset, health_route, health_setup, health_hold | | not built | |
-| follower_cin_variation (review budget) | at most 5 fF | 20.6 fF, missed | ff_cold |
-| hd_setup, hd_hold (review budget) | at least 3 ns | 192.5 ns, 3.37 ns | ss_hot, ff_cold |
-| clock_stop_restart (review budget) | at most 2 | 2 | ss_hot, from `signoff sim` on commit a58650e, before the EN buffers; the CI run of commit 478bd5b holds the four corners |
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| map_b_typ (fitted slope, tt) | 1.40 to 1.60 | 1.467 (branches 1.476 and 1.467, a = 0.439) | tt | extracted |
+| map_residual_typ | at most 10 mV | 1.67 mV | tt | extracted |
+| map_b (every corner, four mismatch samples) | 1.40 to 1.60 | 1.460 to 1.485 | ff_cold sample 2, ss_cold sample 1 | extracted |
+| map_residual | at most 10 mV | 3.40 mV | ss_cold sample 4 | extracted |
+| map_vg_low | at least 0.5 V | 0.761 V | ss_cold sample 3 | extracted |
+| map_vg_high (VDD less the highest state) | at least 0.5 V | 0.887 V | ss_hot sample 1 | extracted |
+| supply_current | at most 470 uA | 354 uA | tt | extracted |
+| follower_gain (closed-loop gain, 0.5 V to VDD - 0.5 V) | at least 0.995 | 1.050 | every corner at 3.0 V, -40 and 125 C | extracted |
+| follower_pm (phase margin, phase 1 load) | at least 55 deg | 62.1 deg | ff_cold | extracted |
+| core_follower_pm (drawn core alone) | at least 55 deg | 62.1 deg | ff_cold | extracted |
+| follower_settle (1.2 V step to 1 mV) | at most 80 ns | 39.3 ns | ss_hot | extracted |
+| follower_offset (sigma of 30 samples) | at most 3 mV | 2.06 mV | tt | extracted |
+| bias_startup | at most 5 us | 0.47 us | ss_cold | schematic |
+| map_longest_run (own row) | at most 2 | 2 | every corner and sample | extracted |
+| map_v1_margin (own row) | at least 0 mV | 49 mV | ss_hot sample 1 | extracted |
+| hd_setup, hd_hold (own rows) | at least 3 ns | 89.8 ns, 5.17 ns | ff_cold sample 1, ff_cold sample 4 | extracted |
+| vc_excursion (own row) | at most 300 mV | 0 mV | every run | extracted |
+| clock_stop_restart (own row) | at most 2 | 2 | every corner | extracted |
+| follower_cin_variation (own row) | at most 5 fF | 19.2 fF, missed | ff_cold | extracted |
+| model_b | at most 0.02 | not built |  |  |
+| health_bench, health_reset, health_route, health_setup, health_hold |  | not built |  |  |
+| entropy (stretch) | at least 0.53 | not built (model) |  |  |
+| map_b_10mhz and map_b_typ_10mhz (stretch, four corners without mismatch) | 1.40 to 1.60 | 1.459 | ss_hot | extracted |
+| map_residual_10mhz (stretch) | at most 10 mV | 3.06 mV | ss_cold | extracted |
+| map_vg_low_10mhz, map_vg_high_10mhz (stretch) | at least 0.5 V | 0.778 V, 0.912 V | ss_cold, ss_hot | extracted |
 
-The closed-loop gain is 1.05 by design, set by the divider that makes up the slope lost to the network parasitics. The stretch rows on 10 MHz are printed by every sign-off run, and the entropy row waits for the model.
+The closed-loop gain is 1.05 by design, set by the divider that makes up part of the slope that the network parasitics take. On the extracted core the branch slopes sit at 1.46 to 1.49 and a at 0.43 to 0.45, because the wiring of nodes b to e is above the budgets of the architecture (doc/design_notes.rst, Drawn core). V1 stays inside the window in which no three equal bits can follow, which the map post step computes from the fitted branches of each run: 0.462 to 0.479 VDD against windows of 0.437 to 0.507 VDD, at least 49 mV from the nearer edge. follower_cin_variation stays on the pending list after three recorded attempts.
 
 ## Required tools
 
@@ -83,26 +102,32 @@ The closed-loop gain is 1.05 by design, set by the divider that makes up the slo
 |---|---|
 | signoff | the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list |
 | ngspice 45 | every bench, one thread a run |
-| IHP SG13G2 PDK under $PDK_ROOT | device models, OSDI modules |
-| Python 3 with numpy, matplotlib and pytest | map fit and other post steps, plots, tests (installed from requirements.txt) |
+| IHP SG13G2 PDK under $PDK_ROOT | device models, OSDI modules, PCells and the DRC and LVS decks |
+| KLayout with its Python module ($PYTHON_EXE, else python3) | the layout script and its picture |
+| Magic and Netgen | extraction and LVS, run by signoff |
+| Python 3 with numpy, matplotlib, klayout and pytest | map fit and other post steps, plots, tests (installed from requirements.txt) |
 
 ## Use
 
-From a fresh clone, `make` runs the whole circuit at the typical corner, prints its figures and plots the return map into doc/figures/return_map.png. `make check` runs the tests: pytest on the measurement code, then `signoff run` on each configuration in signoff/. This is the test command that CI runs (`.ci/run` installs what it needs and then calls `make check`).
+From a fresh clone, `make` runs the whole circuit at the typical corner, prints its figures and plots the return map into doc/figures/return_map.png. `make layout` draws the core. `make check` runs the tests: pytest on the measurement code, then `signoff run` on each configuration in signoff/ after the layout is drawn. This is the test command that CI runs (`.ci/run` installs what it needs and then calls `make check`).
+
+Two sweeps are kept outside the sign-off, because CI has no time for them: `make crossings` runs the short benches and one map run at the twelve crossings of the specification's ranges that the four corners leave out (crossings/crossings.toml) and writes doc/crossings.rst, and `make sweep10` runs the map at 10 MHz with four mismatch samples at each corner and writes doc/sweep_10mhz.rst. Both record failures too.
 
 Figures that are not met yet, and every part of the specification that is not built yet, are listed in signoff/pending, which every sign-off run prints.
 
 ## Run times
 
-One map run at tt (the preset and 203 clock periods at 5 MHz, about 45 us of simulated time) took t = 13.3 minutes on one thread in the CI run of commit 478bd5b, where eight runs share the eight cores. A whole sign-off run holds 34 map runs (four mismatch samples at each corner and the typical run, at 5 and at 10 MHz), four clock-stop runs of the same length and about 60 short runs. The last whole `.ci/run` that finished here was that of commit f0f93b9, before the truncation-error option and with the clock-stop runs failing at once, and it took 51 minutes on 8 cores. With those runs now a quarter longer and the four clock-stop runs added, a whole run of commit 478bd5b is estimated at 70 to 80 minutes. That is above the 30-minute aim of CI and within its 120-minute limit, and the sample count of the map rows is the first thing to revisit for it.
+The clean-clone `.ci/run` of commit 2060cfa (empty HOME, 8 cores) took 40.6 minutes of wall time and 256 CPU-minutes (15,340 s of user and 38 s of system time). That is within the 45 minutes allowed on 8 cores while the model and the flow are added, above the 30-minute aim, and above the 200 CPU-minutes that a 2-core machine can give in CI's two hours, so that budget is not met yet. The run holds 25 long transients (17 map runs at 5 MHz, four at 10 MHz and four clock-stop runs), each about 13 minutes of CPU with eight sharing the cores, and about 60 short runs. One map run on the extracted core (5 and 10 MHz at tt, with `signoff sim` on commit b73b7d3, before the layout key went into the sign-off) took 767 s of wall time and 1,145 s of CPU for the pair while other runs shared the machine. The first cut's clean-clone run took 77 minutes and 572 CPU-minutes. The cuts since then are the 10 MHz rows without mismatch samples (four long runs instead of sixteen), the map deck ended 204 periods after 2.4 us, the clock-stop deck stopped ten periods after RUN rises, and reltol = 1e-3 after the start-up of the long decks (doc/design_notes.rst, Benches).
 
-Each bench's time limit in signoff/ulumap.toml is about twice its longest measured run, with one minute as the floor.
+Each bench's time limit in signoff/ulumap.toml is at least twice its longest run in that CI run, with one minute as the floor.
 
 ![Return map at tt](doc/figures/return_map.png)
 
-The return map above holds the 200 sampled iterations of the tt map run of that CI run (schematic).
+The return map above holds the 200 sampled iterations of the tt map run of the `.ci/run` of commit 2060cfa (extracted core).
 
 ## Documents
 
-- doc/design_review.rst: the findings of the plan's review and the runs that cover them.
+- doc/design_review.rst: the findings of the plan's reviews and the runs that cover them.
 - doc/design_notes.rst: design failures met, with cause and fix.
+- doc/crossings.rst: the crossings runs, generated by `make crossings`.
+- doc/sweep_10mhz.rst: the 10 MHz mismatch sweep, generated by `make sweep10`.
