@@ -76,6 +76,11 @@ Phase margin lost to the follower's wiring
 Node c under its extracted name
    The first map run on the extracted core stopped at its write command, because node c of the drawn core is xcore.xswitch_c in the flat extracted netlist and xcore.xswitch.c in the schematic, and signoff does not rename saved vectors. The deck now saves both names, ngspice skips the one that is absent, and the post step reads whichever is there.
 
+Crossings
+---------
+
+No block stopped working or missed a row at the twelve crossings of `make crossings` on commit f4668f3 (extracted core, doc/crossings.rst). The threshold of the comparator moves most with the NMOS-PMOS skew, from 0.452 VDD at fs, -40 C and 3.6 V to 0.490 VDD at sf, 125 C and 3.0 V, and the window of the slopes fitted there moves with it, so V1 keeps at least 38 mV from the nearer edge (fs_cold_3v6) and no run holds three equal bits. The branch slopes stay within 1.457 and 1.481, the phase margin at or above 61.7 degrees and the settling at or below 40.7 ns. An earlier run of the crossings, before the long decks ran their start-up at the sign-off tolerance, stopped at the RDY edge at sf_cold_3v6 (see the timestep entry below).
+
 Clock generator and comparator
 ------------------------------
 

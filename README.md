@@ -48,7 +48,7 @@ The top level, cells/ulumap.sp, joins the blocks and is included by the testbenc
 | STB | output | VDDD CMOS | rises when phase 1 ends. It does not toggle while RUN is low |
 | RUND | output | VDDD CMOS | RUN in the core domain, low during the preset |
 
-CLK high gives phase 1, in which the follower charges C1, C2 and the plates of C3 to the state and the latched bit drives plate b of C2. CLK low gives phase 2, in which the charge is redistributed onto C4 and the follower tracks the new state while the latch is transparent. The phases do not overlap by 3 to 6 ns. While RUN is low, phase 1 is held, the follower output is clamped to VSS, the latch is reset and node f is pulled to VDD. The first phase 2 after the preset redistributes that charge, and the follower's input and the guard of f couple more charge onto f as the follower leaves its clamp, so the first state is not VDD/2 but 2.10 V (0.636 VDD) at tt, 1.85 to 1.88 V (0.62 to 0.63 VDD) at ss_cold and ss_hot and 2.34 to 2.38 V (0.65 to 0.66 VDD) at ff_cold, over the nominal runs and mismatch samples of the sign-off (extracted core, the .ci/run of commit 2060cfa). RUN rises on a falling CLK edge once EN and RDY are high, and falls when EN falls or when CLK stops at one level for about 2 us. The health monitor that will take HD, STB and RUND and give ALARM and READY is not built yet, and the first bits after every preset are predictable, so no bit is for use until that monitor has passed its start-up test.
+CLK high gives phase 1, in which the follower charges C1, C2 and the plates of C3 to the state and the latched bit drives plate b of C2. CLK low gives phase 2, in which the charge is redistributed onto C4 and the follower tracks the new state while the latch is transparent. The phases do not overlap by 3 to 6 ns. While RUN is low, phase 1 is held, the follower output is clamped to VSS, the latch is reset and node f is pulled to VDD. The first phase 2 after the preset redistributes that charge, but the first state that it makes is not VDD/2. It is measured at 2.10 V (0.636 VDD) at tt, 1.85 to 1.88 V (0.62 to 0.63 VDD) at ss_cold and ss_hot and 2.34 to 2.38 V (0.65 to 0.66 VDD) at ff_cold, over the nominal runs and mismatch samples of the sign-off (extracted core, the .ci/run of commit 2060cfa). RUN rises on a falling CLK edge once EN and RDY are high, and falls when EN falls or when CLK stops at one level for about 2 us. The health monitor that will take HD, STB and RUND and give ALARM and READY is not built yet, and the first bits after every preset are predictable, so no bit is for use until that monitor has passed its start-up test.
 
 ## Drawn core
 
