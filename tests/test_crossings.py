@@ -39,16 +39,22 @@ def test_table_without_a_log_fails(tmp_path):
 
 
 def test_sweep_lists_each_sample(tmp_path):
-    (tmp_path / "tt.log").write_text(
-        "map tt fclk=10000000.0 sample 1: b_fit=1.51, b_low=1.51, b_high=1.50, residual_rms_mv=2.5, vg_min_v=0.7,"
-        " vg_headroom_v=0.9, longest_run=2, v1_margin_mv=20\n"
-        "map tt fclk=10000000.0 sample 2: b_fit=1.39, b_low=1.39, b_high=1.50, residual_rms_mv=2.5, vg_min_v=0.7,"
-        " vg_headroom_v=0.9, longest_run=2, v1_margin_mv=-3\n")
+    figures = {"b_fit": 1.51, "b_low": 1.51, "b_high": 1.50, "residual_rms_mv": 2.5, "vg_min_v": 0.7,
+               "vg_headroom_v": 0.9, "longest_run": 2, "v1_margin_mv": 20}
+    for sample, changes in ((1, {}), (2, {"b_fit": 1.39, "v1_margin_mv": -3})):
+        run = tmp_path / "tt" / "spec" / "map" / f"tt_fclk_10000000.0_sample_{sample}"
+        run.mkdir(parents=True)
+        values = dict(figures, **changes)
+        (run / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+    failed = tmp_path / "ss_hot" / "spec" / "map" / "ss_hot_fclk_10000000.0"
+    failed.mkdir(parents=True)
+    (failed / "run.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 1.2e-06\n")
     output = tmp_path / "sweep.rst"
     (tmp_path / "ulumap.toml").write_text('include = "signoff/ulumap.limits.toml"\n')
     misses = crossings.write_sweep(tmp_path / "ulumap.toml", tmp_path, output, "abc", "today")
     text = output.read_text()
-    assert "tt fclk=10000000.0 sample 2" in text
+    assert "tt_fclk_10000000.0_sample_2" in text
     assert any("b_fit = 1.39" in miss for miss in misses)
     assert any("v1_margin_mv = -3" in miss for miss in misses)
-    assert any("ss_cold: no log" in miss for miss in misses)
+    assert any("ss_hot_fclk_10000000.0: no figures" in miss and "too small" in miss for miss in misses)
+    assert any("ss_cold: no map run printed figures" in miss for miss in misses)

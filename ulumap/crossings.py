@@ -117,22 +117,26 @@ SWEEP_FIGURES = [("b_fit", "1.40 to 1.60", lambda value: 1.4 <= value <= 1.6),
                  ("v1_margin_mv", "at least 0 mV", lambda value: value >= 0)]
 
 
-def read_runs(path):
-    """Each map run that signoff sim printed, as (label, figures), and the lines that report a failure."""
+def read_runs(folder):
+    """Each map run under a signoff sim folder, as (label, figures), and the runs that printed no figures."""
     runs, failures = [], []
-    for line in pathlib.Path(path).read_text().splitlines():
-        if line.startswith("map ") and ": " in line and "=" in line and ": ngspice:" not in line:
-            label, _, pairs = line[4:].partition(": ")
-            figures = {}
-            for pair in pairs.split(", "):
-                name, _, value = pair.partition("=")
-                try:
-                    figures[name.strip()] = float(value)
-                except ValueError:
-                    failures.append(line)
-            runs.append((label, figures))
-        elif re.search(FAILURE, line, re.IGNORECASE):
-            failures.append(line)
+    for run in sorted(pathlib.Path(folder).glob("spec/map/*/")):
+        post = run / "post.log"
+        figures = {}
+        if post.exists():
+            for line in post.read_text().splitlines():
+                name, equals, value = line.partition(" = ")
+                if equals:
+                    try:
+                        figures[name.strip()] = float(value)
+                    except ValueError:
+                        failures.append(f"{run.name}: {line.strip()}")
+        if figures:
+            runs.append((run.name, figures))
+        else:
+            log = run / "run.log"
+            reason = [line for line in log.read_text().splitlines() if re.search(FAILURE, line, re.IGNORECASE)] if log.exists() else []
+            failures.append(f"{run.name}: no figures" + (f" ({reason[0].strip()})" if reason else ""))
     return runs, failures
 
 
@@ -147,11 +151,7 @@ def write_sweep(config, folder, output, commit, day):
     lines += [f"     - {name}" for name, _, _ in SWEEP_FIGURES]
     misses = []
     for corner in corners:
-        log = pathlib.Path(folder) / f"{corner}.log"
-        if not log.exists():
-            misses.append(f"{corner}: no log")
-            continue
-        runs, failures = read_runs(log)
+        runs, failures = read_runs(pathlib.Path(folder) / corner)
         if not runs:
             misses.append(f"{corner}: no map run printed figures")
         for label, figures in runs:
@@ -166,7 +166,7 @@ def write_sweep(config, folder, output, commit, day):
                 lines.append(f"     - {value:.4g}{' (missed)' if missed else ''}")
                 if missed:
                     misses.append(f"{label}: {name} = {value:.4g}, {limit}")
-        misses.extend(f"{corner}: {line.strip()}" for line in failures)
+        misses.extend(failures)
     lines += ["", "Misses and failed runs", "----------------------", ""]
     lines += [f"- {miss}" for miss in misses] if misses else ["None."]
     pathlib.Path(output).write_text("\n".join(lines) + "\n")
