@@ -79,7 +79,7 @@ Node c under its extracted name
 Crossings
 ---------
 
-No block stopped working or missed a row at the twelve crossings of `make crossings` on commit f4668f3 (extracted core, doc/crossings.rst). The threshold of the comparator moves most with the NMOS-PMOS skew, from 0.452 VDD at fs, -40 C and 3.6 V to 0.490 VDD at sf, 125 C and 3.0 V, and the window of the slopes fitted there moves with it, so V1 keeps at least 38 mV from the nearer edge (fs_cold_3v6) and no run holds three equal bits. The branch slopes stay within 1.457 and 1.481, the phase margin at or above 61.7 degrees and the settling at or below 40.7 ns. An earlier run of the crossings, before the long decks ran their start-up at the sign-off tolerance, stopped at the RDY edge at sf_cold_3v6 (see the timestep entry below).
+No block stopped working or missed a row at the twelve crossings of `make crossings` on commit f4668f3 (extracted core, doc/crossings.rst). The threshold of the comparator moves most with the NMOS-PMOS skew, from 0.452 VDD at fs, -40 C and 3.6 V to 0.490 VDD at sf, 125 C and 3.0 V, and the window of the slopes fitted there moves with it, so V1 keeps at least 38 mV from the nearer edge (fs_cold_3v6) and no run holds three equal bits. The branch slopes stay within 1.457 and 1.481, the phase margin at or above 61.7 degrees and the settling at or below 40.7 ns. The 10 MHz sweep with mismatch (`make sweep10` on the same commit, doc/sweep_10mhz.rst) gave b_fit from 1.456 to 1.473, residuals of at most 3.46 mV and a V1 margin of at least 48 mV in its twenty runs. An earlier run of the crossings, before the long decks ran their start-up at the sign-off tolerance, stopped at the RDY edge at sf_cold_3v6 (see the timestep entry below).
 
 Clock generator and comparator
 ------------------------------

@@ -186,6 +186,8 @@ def main(argv=None):
     sweep.add_argument("config", help="the sign-off configuration")
     sweep.add_argument("folder", help="folder that holds CORNER.log for each corner")
     sweep.add_argument("output", help="reStructuredText file to write")
+    for command in (report, sweep):
+        command.add_argument("--commit", help="the commit whose tree ran, when it is not the one checked out now")
     arguments = parser.parse_args(argv)
 
     if arguments.command == "corners":
@@ -193,7 +195,8 @@ def main(argv=None):
             print(corner["name"], corner["vdd"], corner["temp"])
         return 0
 
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    commit = arguments.commit or subprocess.run(["git", "describe", "--always", "--dirty"],
+                                                capture_output=True, text=True).stdout.strip()
     if arguments.command == "sweep":
         misses = write_sweep(arguments.config, arguments.folder, arguments.output, commit or "unknown",
                              datetime.date.today().isoformat())
