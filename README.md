@@ -117,7 +117,7 @@ Figures that are not met yet, and every part of the specification that is not bu
 
 ## Run times
 
-The clean-clone `.ci/run` of commit 2060cfa (empty HOME, 8 cores) took 40.6 minutes of wall time and 256 CPU-minutes (15,340 s of user and 38 s of system time). That is within the 45 minutes allowed on 8 cores while the model and the flow are added, above the 30-minute aim, and above the 200 CPU-minutes that a 2-core machine can give in CI's two hours, so that budget is not met yet. The run holds 25 long transients (17 map runs at 5 MHz, four at 10 MHz and four clock-stop runs), each about 13 minutes of CPU with eight sharing the cores, and about 60 short runs. One map run on the extracted core (5 and 10 MHz at tt, with `signoff sim` on commit b73b7d3, before the layout key went into the sign-off) took 767 s of wall time and 1,145 s of CPU for the pair while other runs shared the machine. The first cut's clean-clone run took 77 minutes and 572 CPU-minutes. The cuts since then are the 10 MHz rows without mismatch samples (four long runs instead of sixteen), the map deck ended 204 periods after 2.4 us, the clock-stop deck stopped ten periods after RUN rises, and reltol = 1e-3 after the start-up of the long decks (doc/design_notes.rst, Benches).
+The clean-clone `.ci/run` of commit 2060cfa (empty HOME, 8 cores) took 40.6 minutes of wall time and 256 CPU-minutes (15,340 s of user and 38 s of system time). That is within the 45 minutes allowed on 8 cores while the model and the flow are added, above the 30-minute aim, and above the 200 CPU-minutes that a 2-core machine can give in CI's two hours, so that budget is not met yet. The run holds 25 long transients (17 map runs at 5 MHz, four at 10 MHz and four clock-stop runs), each about 13 minutes of CPU with eight sharing the cores, and about 60 short runs. One map run on the extracted core (5 and 10 MHz at tt, with `signoff sim` on commit b73b7d3, before the layout key went into the sign-off) took 767 s of wall time and 1,145 s of CPU for the pair while other runs shared the machine. The clean-clone run of commit b0a9a66, which also judges the window, strobe and excursion rows at every corner, was green as well, in 42.3 minutes (the 10 MHz sweep shared the machine for its first 14) and 246 CPU-minutes. The first cut's clean-clone run took 77 minutes and 572 CPU-minutes. The cuts since then are the 10 MHz rows without mismatch samples (four long runs instead of sixteen), the map deck ended 204 periods after 2.4 us, the clock-stop deck stopped ten periods after RUN rises, and reltol = 1e-3 after the start-up of the long decks (doc/design_notes.rst, Benches).
 
 Each bench's time limit in signoff/ulumap.toml is at least twice its longest run in that CI run, with one minute as the floor.
 
