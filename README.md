@@ -54,6 +54,8 @@ CLK high gives phase 1, in which the follower charges C1, C2 and the plates of C
 
 ulumap_core, the follower with the switch network and its capacitors, is drawn by layout/ulumap_core.py, a klayout.db script that places the kit's PCells one at a time and writes build/gds/ulumap_core.gds (`make layout`). The capacitor array is a 5 by 7 array of 133 fF units with a ring of dummies, in which C1, C2, C3 and C4 each have their centroid at the centre and C4 is the centre unit. The switches stand in a column east of the array, and node f runs straight to the follower's input under a shield tied to g. The follower is drawn in two parts: the input pairs (common centroid, split into halves, dummies at the ends) and the folded cascode with its degeneration on the west, and the bias, the class-AB stacks and control, the output stage, the Miller capacitors and the 21-unit rhigh divider (top unit in the middle) on the east. The sign-off configuration signoff/ulumap_core.toml runs the kit's DRC, LVS and capacitance extraction on it and judges core_follower_pm on the extracted netlist, and signoff/ulumap.toml simulates every bench through the core on that extracted netlist.
 
+Its figures below come from the extraction in the clean-clone `.ci/run` of commit 2060cfa.
+
 | Figure | Value |
 |---|---|
 | size | 244.95 um by 104.4 um |
