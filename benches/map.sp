@@ -26,17 +26,19 @@ xchd hd 0 cparasitic c=10f
 xcstb stb 0 cparasitic c=10f
 xcrund rund 0 cparasitic c=10f
 
-.tran 0.5n {tstop} 0 2n
+* steps of at most 10 ns between the clock edges; the edges set the step everywhere else
+.tran 0.5n {tstop} 0 10n
 
 .control
 * node c of the drawn core is xcore.xswitch_c in the extracted netlist and xcore.xswitch.c in the schematic
 save vdd vddd vg h hd stb rund xchip.ph1 xchip.run xchip.xcore.xswitch.c xchip.xcore.xswitch_c vf vvdd#branch
 
-* start-up at the sign-off tolerance, the 204 periods after it at reltol = 1e-3
+* start-up at the sign-off tolerances, the 204 periods after it at reltol = 1e-3, vntol = 1e-6, trtol = 10
 * Timestep failures at reltol = 1e-3 fell on the start-up edges of RDY and the run synchroniser.
+* The looser set moved the branch slopes by less than 0.001 against the sign-off tolerances (design notes).
 stop when time=2.4u
 run
-option reltol=1e-3
+option reltol=1e-3 vntol=1e-6 trtol=10
 resume
 write map.raw
 .endc
