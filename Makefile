@@ -1,6 +1,6 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAP_RUN := build/signoff/ulumap.sim.map/spec/map/tt
-CROSSING_BENCHES := follower_dc follower_ac follower_step bias_start comparator_threshold
+CROSSING_BENCHES := follower_dc follower_ac follower_step bias_start comparator_threshold split_skew
 CORNERS := tt ss_cold ss_hot ff_cold
 PYTHON_EXE ?= python3
 

@@ -46,13 +46,12 @@ xfsn1 fs2 ck vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
 .ends ulumap_clockgen_dff
 
 * phase buffer with matched true and complement outputs
-* the pass gate stands in for one inverter delay and the cross-coupled pair aligns the two edges
+* the pass gate stands in for one inverter delay; no cross-coupled pair, so no node is fought over
 .subckt ulumap_clockgen_split in out outb vdd vss
-xi in early vdd vss ulumap_clockgen_inv
+xin early in vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xip early in vdd vdd sg13_hv_pmos w=1.5u l=0.4u ; 5:1, its rise matches the pass gate's fall: edges within 30 ps at the four corners
 xtn in vdd late vss sg13_hv_nmos w=0.3u l=0.45u ; always-on pass gate, one inverter delay
 xtp in vss late vdd sg13_hv_pmos w=0.9u l=0.4u ; always-on pass gate, one inverter delay
-xka early late vdd vss ulumap_clockgen_inv
-xkb late early vdd vss ulumap_clockgen_inv
 xdo early out vdd vss ulumap_clockgen_driver
 xdb late outb vdd vss ulumap_clockgen_driver
 .ends ulumap_clockgen_split

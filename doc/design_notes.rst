@@ -115,7 +115,7 @@ Leak on f in the clock-stop bench
    The first clock-stop bench pulled node f toward VSS through 3 MOhm for the whole run. That is about 0.5 uA, which moves C4 by about 0.75 V in one clock period, so the map stayed near the low rail from the start and the longest run of equal bits was 17. The leak now goes through an NMOS switch that the bench turns on only while the clock is stopped.
 
 Timestep failures at reltol = 1e-3
-   At reltol = 1e-3 the map run stopped with a timestep too small between 1.2 and 5 us, and ngspice named node en or clk. Those are only the first nodes in its list; each failing point was an edge of the start-up logic. The bias and clock generator alone failed at the RDY edge (1.23 us), and two of the clock generator's flip-flops alone, clocked from a pulse through 1 kOhm, failed within 0.5 us. Without their keepers the flip-flops ran 20 us, with 10 ns clock edges they ran, and with the charge tolerance of ngspice lowered from its default of 1e-14 C to 1e-16 C they ran too. Every logic node of the clock generator swings only about 3 to 10 fC, which suggests that at the default the truncation-error check does not follow a keeper or a cross-coupled pair through its regeneration and the step runs across it. A Schmitt trigger on the ready detector first removed the RDY case, but with the lower charge tolerance it became the one failing start-up of thirteen on the extracted core, so it was taken out again. With chgtol = 1e-16 the map run of the crossing sf_cold_3v6 still stopped at the RDY edge (1.22 us, extracted core). A buffer on RDY in the clock generator removed that case, but three of 24 start-ups to 3 us at the twelve crossings (5 and 10 MHz) then failed at the RDY edge or the first synchroniser edges (1.22 to 1.37 us), and one such deck passed or failed with nothing changed but the list of saved vectors. No circuit change removed these failures, so the long decks run their start-up at the sign-off tolerance (reltol = 1e-4) and loosen it to 1e-3 only for the periods that they judge (ngspice stop, option and resume in the deck).
+   At reltol = 1e-3 the map run stopped with a timestep too small between 1.2 and 5 us, and ngspice named node en or clk. Those are only the first nodes in its list; each failing point was an edge of the start-up logic. The bias and clock generator alone failed at the RDY edge (1.23 us), and two of the clock generator's flip-flops alone, clocked from a pulse through 1 kOhm, failed within 0.5 us. Without their keepers the flip-flops ran 20 us, with 10 ns clock edges they ran, and with the charge tolerance of ngspice lowered from its default of 1e-14 C to 1e-16 C they ran too. Every logic node of the clock generator swings only about 3 to 10 fC, which suggests that at the default the truncation-error check does not follow a keeper or a cross-coupled pair through its regeneration and the step runs across it. A Schmitt trigger on the ready detector first removed the RDY case, but with the lower charge tolerance it became the one failing start-up of thirteen on the extracted core, so it was taken out again. With chgtol = 1e-16 the map run of the crossing sf_cold_3v6 still stopped at the RDY edge (1.22 us, extracted core). A buffer on RDY in the clock generator removed that case, but three of 24 start-ups to 3 us at the twelve crossings (5 and 10 MHz) then failed at the RDY edge or the first synchroniser edges (1.22 to 1.37 us), and one such deck passed or failed with nothing changed but the list of saved vectors. None of these circuit changes removed the failures, so the long decks run their start-up at the sign-off tolerance (reltol = 1e-4) and loosen it only for the periods that they judge (ngspice stop, option and resume in the deck). The failures after the start-up were later traced to the phase split (Phase split fought over its own nodes, below).
 
 Simulator options of the long runs
    A 7 us map run at the old options (reltol = 1e-4, trtol = 3, tt, schematic) took 16,979 accepted and 6,144 rejected time points and 78,077 Newton iterations, so about 550 accepted points a period, a rejected step for every three accepted ones and 3.4 iterations a point. The accepted points fall mostly within 10 ns after each clock edge (about 190 after the rising edge and 230 after the falling one), and 86 % of the run time is spent evaluating the devices. The sign-off options are now klu, method = gear, reltol = 1e-4, chgtol = 1e-16, rshunt = 1e12, abstol = 1e-11 and vntol = 1e-7, with trtol at its default, and the map and clock-stop decks run at reltol = 1e-3 after their start-up. A 7 us run at reltol = 1e-3 took 65.5 s against 91.8 s with the old options (reltol = 1e-4, trtol = 3). KLU alone saves about 6 %, trtol = 15 failed at 10 MHz, and method = trap failed at the first clock edges. Two runs of the chaotic map follow different orbits, so their fitted slopes differ by the spread of the sampled states: the solver alone (KLU against the default, same tolerances) moved the branch slopes at tt by 0.0025 and 0.0028. The options were therefore compared at the same states, with python3 -m ulumap.mapcompare, which fits each branch of the reference run with a cubic and takes the slope and rms of the other run's deviation from it. On the extracted core, whole runs at reltol = 1e-3 (map runs with `signoff sim` on commit b73b7d3) against the old options gave:
@@ -140,6 +140,76 @@ Simulator options of the long runs
         - 2.54 mV, 2.68 mV
 
    Every change is below 0.002 in slope and 0.2 mV in residual. The fitted b_fit of the two runs differs by up to 0.0026 (ss_hot, 5 MHz), which is the spread of the orbits.
+
+CPU time of the long runs
+   With the options above, the clean-clone CI runs of commits 2060cfa and b0a9a66 took 256 and 246 CPU-minutes, above the 200 that a 2-core machine gives in CI's two hours. A map run at tt (5 MHz, extracted core) took 103,627 accepted and 36,576 rejected time points and 448,763 Newton iterations, 4.3 a point. Of its 480 accepted points a period, about 170 fall within 15 ns after the rising clock edge and 215 within 25 ns after the falling one; the rest, 2.5 every 5 ns, are set by the 2 ns step limit of the deck. Deck copies that differed from benches/map.sp only in that step limit and in the option line that loosens the tolerances after the start-up were run with `signoff sim` on commit 6573a07, eight at once on the 8 cores (CPU seconds of one run each):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - After the start-up
+        - tt, 5 MHz
+        - ss_hot, 5 MHz
+      * - reltol = 1e-3, step limit 2 ns (before)
+        - 589 s
+        - 526 s
+      * - step limit 10 ns
+        - 559 s
+        - 507 s
+      * - vntol = 1e-6
+        - 539 s
+        - 484 s
+      * - vntol = 1e-6, step limit 10 ns
+        - 511 s
+        - 463 s
+      * - trtol = 10
+        - 480 s
+        - 436 s
+      * - vntol = 1e-6, trtol = 10, step limit 10 ns (now)
+        - 441 s
+        - 406 s
+      * - chgtol = 1e-15
+        - timestep too small at 5.60 us
+        - 427 s
+      * - vntol = 1e-6, trtol = 15, step limit 10 ns
+        - timestep too small at 26.1 us (node clk)
+        - 349 s
+
+   The last one also stopped at 10 MHz at tt. The new set then passed at tt and ss_hot at 5 and 10 MHz and in the clock-stop deck, but `make crossings` on commit ab0fcdf stopped the map run at sf_cold_3v6 with a timestep too small at 6.193 us, so the failure was not confined to the start-up.
+
+Phase split fought over its own nodes
+   The failing sf_cold_3v6 run was repeated with every node saved (ngspice on the deck that signoff wrote, same options; it stopped at the same instant), and so was the trtol = 15 run at tt (clock generator and comparator nodes saved; it stopped at 26.106 us as before). Both stopped in the phase split of PH1, 3 to 6 ns after a clock edge, while its input on1 stood near mid-rail: in the first, on1 at 1.38 V, early at 0.70 V and late at 2.58 V; in the second, on1 at 2.03 V, early at 3.03 V and late at 0.75 V. The split had a cross-coupled pair of minimum inverters between its true and complement nodes, meant to align the two edges. Those inverters were as strong as the paths that drive the nodes: the minimum NOR behind on1 pulled late through the always-on pass gate against the pair's 3:1 PMOS, and the input inverter pulled early against the other one, so every phase edge went through 1 to 2 ns of contention at mid-rail and then a regeneration, and the step collapsed at the regeneration. The pair is gone: the input inverter's PMOS is 1.5 um (5:1), so its rise matches the pass gate's fall. The split_skew bench (the split alone, 30 fF on each output, `signoff sim` at the four corners) gives edge skews of 17 to 28 ps at the rising and -7 to 13 ps at the falling input, against -35 to -10 ps and 12 to 15 ps with the pair, so the edges stay as well aligned without any contention.
+   With the new split, whole map runs at 5 MHz (`signoff sim`, eight at once on the 8 cores) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - CPU
+        - b_fit, branch slopes
+        - Residual
+      * - tt, sign-off tolerances with reltol = 1e-3 after the start-up, step limit 2 ns (the options before)
+        - 521 s
+        - 1.4680; 1.4747, 1.4680
+        - 1.70 mV
+      * - tt, vntol = 1e-6, trtol = 10, step limit 10 ns (now)
+        - 433 s
+        - 1.4672; 1.4757, 1.4672
+        - 1.68 mV
+      * - ss_hot, the options before
+        - 487 s
+        - 1.4731; 1.4749, 1.4731
+        - 2.19 mV
+      * - ss_hot, now
+        - 399 s
+        - 1.4724; 1.4756, 1.4724
+        - 2.26 mV
+      * - sf_cold_3v6 (the crossing that had failed), now
+        - 455 s
+        - 1.4713
+        - 1.19 mV
+
+   Against the options before, at the same states (python3 -m ulumap.mapcompare), the low and high branch slopes moved by -0.000001 and +0.00026 at tt and by -0.00007 and +0.00015 at ss_hot. The split alone took 11 % and 7 % off the run at the options before (589 s to 521 s at tt, 526 s to 487 s at ss_hot), and moved the branch slopes by at most 0.0009 against the old split at the same states. A trtol = 15 run at tt still stopped at 35.70 us, 1 ns into a rising clock edge with the clock input inverter half-way, after a 10 ns step into the edge: that is the tolerance and not a fight, so trtol stays at 10.
 
 A parameter named ln
    A .param called ln shadows the built-in function and breaks the PSP model cards with "Undefined parameter [l]". Bench parameters avoid the names of ngspice functions.

@@ -16,6 +16,8 @@ CHECKS = [
     ("follower_step.settle_ns", "at most 80 ns", lambda value: value <= 80),
     ("bias_start.ready_us", "at most 5 us", lambda value: value <= 5),
     ("comparator_threshold.v1_ratio", "", None),
+    ("split_skew.skew_on_ps", "", None),
+    ("split_skew.skew_off_ps", "", None),
     ("map.b_low", "1.40 to 1.60", lambda value: 1.4 <= value <= 1.6),
     ("map.b_high", "1.40 to 1.60", lambda value: 1.4 <= value <= 1.6),
     ("map.residual_rms_mv", "at most 10 mV", lambda value: value <= 10),
