@@ -36,10 +36,10 @@ xcrund rund 0 cparasitic c=10f
 .control
 save vdd h clk xchip.ph1 xchip.run
 
-* start-up, stop and restart at the sign-off tolerances, the bits after the restart at reltol = 1e-3, vntol = 1e-6, trtol = 10
+* start-up, stop and restart at the sign-off tolerances, the bits after the restart at reltol = 1e-3 and trtol = 10
 stop when time=8.8u
 run
-option reltol=1e-3 vntol=1e-6 trtol=10
+option reltol=1e-3 trtol=10
 resume
 write clock_stop.raw v(vdd) v(h) v(clk) v(xchip.ph1) v(xchip.run)
 .endc

@@ -33,12 +33,12 @@ xcrund rund 0 cparasitic c=10f
 * node c of the drawn core is xcore.xswitch_c in the extracted netlist and xcore.xswitch.c in the schematic
 save vdd vddd vg h hd stb rund xchip.ph1 xchip.run xchip.xcore.xswitch.c xchip.xcore.xswitch_c vf vvdd#branch
 
-* start-up at the sign-off tolerances, the 204 periods after it at reltol = 1e-3, vntol = 1e-6, trtol = 10
+* start-up at the sign-off tolerances, the 204 periods after it at reltol = 1e-3 and trtol = 10
 * Timestep failures at reltol = 1e-3 fell on the start-up edges of RDY and the run synchroniser.
-* The looser set moved the branch slopes by less than 0.001 against the sign-off tolerances (design notes).
+* Against reltol = 1e-3 alone with 2 ns steps, this moved the branch slopes by less than 0.001 (design notes, CPU time of the long runs).
 stop when time=2.4u
 run
-option reltol=1e-3 vntol=1e-6 trtol=10
+option reltol=1e-3 trtol=10
 resume
 write map.raw
 .endc
