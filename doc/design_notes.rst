@@ -79,7 +79,7 @@ Node c under its extracted name
 Crossings
 ---------
 
-No block stopped working or missed a row at the twelve crossings of `make crossings` on commit f4668f3 (extracted core, doc/crossings.rst). The threshold of the comparator moves most with the NMOS-PMOS skew, from 0.452 VDD at fs, -40 C and 3.6 V to 0.490 VDD at sf, 125 C and 3.0 V, and the window of the slopes fitted there moves with it, so V1 keeps at least 38 mV from the nearer edge (fs_cold_3v6) and no run holds three equal bits. The branch slopes stay within 1.457 and 1.481, the phase margin at or above 61.7 degrees and the settling at or below 40.7 ns. The 10 MHz sweep with mismatch (`make sweep10` on the same commit, doc/sweep_10mhz.rst) gave b_fit from 1.456 to 1.473, residuals of at most 3.46 mV and a V1 margin of at least 48 mV in its twenty runs. An earlier run of the crossings, before the long decks ran their start-up at the sign-off tolerance, stopped at the RDY edge at sf_cold_3v6 (see the timestep entry below).
+No block stopped working or missed a row at the twelve crossings of `make crossings` on commit 2b0a328 (extracted core, new phase split, long decks at reltol = 1e-3 and trtol = 10 after the start-up; generated into the Crossings document). The threshold of the comparator moves most with the NMOS-PMOS skew, from 0.454 VDD at fs, -40 C and 3.6 V to 0.490 VDD at sf, 125 C and 3.0 V, and the window of the slopes fitted there moves with it, so V1 keeps at least 31.7 mV from the nearer edge (fs_cold_3v6) and no run holds three equal bits. The branch slopes stay within 1.456 and 1.480, the phase margin at or above 61.7 degrees, the settling at or below 40.7 ns and HD's hold after STB at or above 4.56 ns; the phase split's edge skew is 0.4 to 34.9 ps. The earlier run on commit f4668f3 (old split, reltol = 1e-3 alone after the start-up) met every row as well, with V1 at least 38 mV inside the window. The 10 MHz sweep with mismatch (`make sweep10` on commit f4668f3, the 10 MHz sweep document) gave b_fit from 1.456 to 1.473, residuals of at most 3.46 mV and a V1 margin of at least 48 mV in its twenty runs; it was not repeated with the new split. An earlier run of the crossings, before the long decks ran their start-up at the sign-off tolerance, stopped at the RDY edge at sf_cold_3v6, and one on commit ab0fcdf and one on bae294e each stopped a map run after the start-up (see the entries on timestep failures, the phase split and the clock input edge below).
 
 Clock generator and comparator
 ------------------------------
@@ -165,7 +165,7 @@ CPU time of the long runs
       * - trtol = 10
         - 480 s
         - 436 s
-      * - vntol = 1e-6, trtol = 10, step limit 10 ns (now)
+      * - vntol = 1e-6, trtol = 10, step limit 10 ns
         - 441 s
         - 406 s
       * - chgtol = 1e-15
@@ -179,7 +179,7 @@ CPU time of the long runs
 
 Phase split fought over its own nodes
    The failing sf_cold_3v6 run was repeated with every node saved (ngspice on the deck that signoff wrote, same options; it stopped at the same instant), and so was the trtol = 15 run at tt (clock generator and comparator nodes saved; it stopped at 26.106 us as before). Both stopped in the phase split of PH1, 3 to 6 ns after a clock edge, while its input on1 stood near mid-rail: in the first, on1 at 1.38 V, early at 0.70 V and late at 2.58 V; in the second, on1 at 2.03 V, early at 3.03 V and late at 0.75 V. The split had a cross-coupled pair of minimum inverters between its true and complement nodes, meant to align the two edges. Those inverters were as strong as the paths that drive the nodes: the minimum NOR behind on1 pulled late through the always-on pass gate against the pair's 3:1 PMOS, and the input inverter pulled early against the other one, so every phase edge went through 1 to 2 ns of contention at mid-rail and then a regeneration, and the step collapsed at the regeneration. The pair is gone: the input inverter's PMOS is 1.5 um (5:1), so its rise matches the pass gate's fall. The split_skew bench (the split alone, 30 fF on each output, `signoff sim` at the four corners) gives edge skews of 17 to 28 ps at the rising and -7 to 13 ps at the falling input, against -35 to -10 ps and 12 to 15 ps with the pair, so the edges stay as well aligned without any contention.
-   With the new split, whole map runs at 5 MHz (`signoff sim`, eight at once on the 8 cores) gave:
+   With the new split, whole map runs at 5 MHz (`signoff sim`, eight at once on the 8 cores; the first five on commit bae294e, the last two on 2b0a328) gave:
 
    .. list-table::
       :header-rows: 1
@@ -188,11 +188,11 @@ Phase split fought over its own nodes
         - CPU
         - b_fit, branch slopes
         - Residual
-      * - tt, sign-off tolerances with reltol = 1e-3 after the start-up, step limit 2 ns (the options before)
+      * - tt, reltol = 1e-3 after the start-up, step limit 2 ns (the options before)
         - 521 s
         - 1.4680; 1.4747, 1.4680
         - 1.70 mV
-      * - tt, vntol = 1e-6, trtol = 10, step limit 10 ns (now)
+      * - tt, vntol = 1e-6, trtol = 10, step limit 10 ns
         - 433 s
         - 1.4672; 1.4757, 1.4672
         - 1.68 mV
@@ -200,16 +200,27 @@ Phase split fought over its own nodes
         - 487 s
         - 1.4731; 1.4749, 1.4731
         - 2.19 mV
-      * - ss_hot, now
+      * - ss_hot, vntol = 1e-6, trtol = 10, step limit 10 ns
         - 399 s
         - 1.4724; 1.4756, 1.4724
         - 2.26 mV
-      * - sf_cold_3v6 (the crossing that had failed), now
+      * - sf_cold_3v6 (the crossing that had failed), vntol = 1e-6, trtol = 10, step limit 10 ns
         - 455 s
         - 1.4713
         - 1.19 mV
+      * - tt, trtol = 10, step limit 10 ns (now)
+        - 422 s
+        - 1.4677; 1.4750, 1.4677
+        - 1.54 mV
+      * - ss_hot, trtol = 10, step limit 10 ns (now)
+        - 397 s
+        - 1.4720; 1.4760, 1.4720
+        - 2.20 mV
 
-   Against the options before, at the same states (python3 -m ulumap.mapcompare), the low and high branch slopes moved by -0.000001 and +0.00026 at tt and by -0.00007 and +0.00015 at ss_hot. The split alone took 11 % and 7 % off the run at the options before (589 s to 521 s at tt, 526 s to 487 s at ss_hot), and moved the branch slopes by at most 0.0009 against the old split at the same states. A trtol = 15 run at tt still stopped at 35.70 us, 1 ns into a rising clock edge with the clock input inverter half-way, after a 10 ns step into the edge: that is the tolerance and not a fight, so trtol stays at 10.
+   The split alone took 11 % and 7 % off the run at the options before (589 s to 521 s at tt, 526 s to 487 s at ss_hot), and moved the branch slopes by at most 0.0009 against the old split at the same states (python3 -m ulumap.mapcompare).
+
+Failure at a clock input edge
+   With the new split and vntol = 1e-6, trtol = 10, `make crossings` on commit bae294e stopped the map run at fs_cold_3v6 with a timestep too small at 6.1007 us, 0.66 ns into a rising clock edge; of the ten crossings whose map runs had ended when that run was stopped, it was the only failure. A trtol = 15 run at tt with the new split (vntol = 1e-6) had stopped the same way at 35.70 us. Repeated with every node saved, both show the same picture: a 10 ns step up to the edge, steps of 0.22 and 0.44 ns after it, the clock input inverter half-way, and the internal node of the run synchroniser's slave keeper (between the clocked PMOS and the one driven by q) 0.24 V above VDD, pushed there through the clocked device's overlap capacitance while both devices are off. More Newton iterations a point (itl4 = 40) stopped at the same instant. vntol back at 1e-7, trtol back at 7, or the keeper stacks reordered (clocked device next to the stored node) each passed that edge in runs to 6.4 us, but each of these changes the orbit from the start of the loosened part, so those runs show no more than that. The long decks now loosen only reltol (1e-3) and trtol (10) after the start-up, with the 10 ns step limit, and vntol stays at the sign-off's 1e-7. Against the options before, at the same states, that moved the low and high branch slopes by +0.00025 and +0.00012 at tt and by +0.00003 and +0.00007 at ss_hot, b_fit by 0.0003 and 0.0011 and the residual by -0.16 mV and +0.01 mV, all within 0.002 and 0.2 mV; at 10 MHz it was not compared on the new split. The clock-stop deck has the same option line.
 
 A parameter named ln
    A .param called ln shadows the built-in function and breaks the PSP model cards with "Undefined parameter [l]". Bench parameters avoid the names of ngspice functions.
