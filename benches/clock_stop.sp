@@ -30,16 +30,15 @@ xchd hd 0 cparasitic c=10f
 xcstb stb 0 cparasitic c=10f
 xcrund rund 0 cparasitic c=10f
 
-* steps of at most 10 ns between the clock edges and through the stop
-.tran 0.5n {trestart + 0.6u + 202*200n} 0 10n
+.tran 0.5n {trestart + 0.6u + 202*200n} 0 2n
 
 .control
 save vdd h clk xchip.ph1 xchip.run
 
-* start-up, stop and restart at the sign-off tolerances, the bits after the restart at reltol = 1e-3 and trtol = 10
+* start-up, stop and restart at the sign-off tolerances, the bits after the restart at reltol = 1e-3
 stop when time=8.8u
 run
-option reltol=1e-3 trtol=10
+option reltol=1e-3
 resume
 write clock_stop.raw v(vdd) v(h) v(clk) v(xchip.ph1) v(xchip.run)
 .endc

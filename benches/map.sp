@@ -26,19 +26,18 @@ xchd hd 0 cparasitic c=10f
 xcstb stb 0 cparasitic c=10f
 xcrund rund 0 cparasitic c=10f
 
-* steps of at most 10 ns between the clock edges; the edges set the step everywhere else
-.tran 0.5n {tstop} 0 10n
+.tran 0.5n {tstop} 0 2n
 
 .control
 * node c of the drawn core is xcore.xswitch_c in the extracted netlist and xcore.xswitch.c in the schematic
 save vdd vddd vg h hd stb rund xchip.ph1 xchip.run xchip.xcore.xswitch.c xchip.xcore.xswitch_c vf vvdd#branch
 
-* start-up at the sign-off tolerances, the 204 periods after it at reltol = 1e-3 and trtol = 10
+* start-up at the sign-off tolerances, the 204 periods after it at reltol = 1e-3
 * Timestep failures at reltol = 1e-3 fell on the start-up edges of RDY and the run synchroniser.
-* Against reltol = 1e-3 alone with 2 ns steps, this moved the branch slopes by less than 0.001 (design notes, CPU time of the long runs).
+* trtol = 10 and a 10 ns step limit ran a fifth faster but stopped two runs of 25 in CI (design notes, CPU time of the long runs).
 stop when time=2.4u
 run
-option reltol=1e-3 trtol=10
+option reltol=1e-3
 resume
 write map.raw
 .endc

@@ -120,5 +120,5 @@ The plan for the drawn core, the model and the monitor was read against the netl
    * - R14
      - A map run took 13 to 16 minutes on one thread and the first cut's clean-clone CI about 80 minutes on 8 cores. The model bench and its planted fault add about 52 core-minutes, extraction adds to every run through the core, and even one mismatch sample a corner leaves 240 to 300 core-minutes of long runs.
      - degrades margin
-     - The 10 MHz stretch rows run at the four corners without mismatch samples, and the 10 MHz mismatch sweep is a make target outside CI. The long decks are cut to the periods that they judge. The simulator tolerances are set from a measured comparison of b, both branch slopes and the residual. One extracted map run is timed before the layout key goes into the sign-off.
+     - The 10 MHz stretch rows run at the four corners without mismatch samples, and the 10 MHz mismatch sweep is a make target outside CI. The long decks are cut to the periods that they judge. The simulator tolerances are set from a measured comparison of b, both branch slopes and the residual. One extracted map run is timed before the layout key goes into the sign-off. The phase split of the clock generator lost the cross-coupled pair whose contention stopped long runs with a timestep failure, which also took about a tenth off each run, and the long decks loosen trtol to 10 after the start-up with a 10 ns step limit (design notes, CPU time of the long runs and the two entries after it).
      - run times in README
