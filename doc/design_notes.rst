@@ -208,11 +208,11 @@ Phase split fought over its own nodes
         - 455 s
         - 1.4713
         - 1.19 mV
-      * - tt, trtol = 10, step limit 10 ns (now)
+      * - tt, trtol = 10, step limit 10 ns
         - 422 s
         - 1.4677; 1.4750, 1.4677
         - 1.54 mV
-      * - ss_hot, trtol = 10, step limit 10 ns (now)
+      * - ss_hot, trtol = 10, step limit 10 ns
         - 397 s
         - 1.4720; 1.4760, 1.4720
         - 2.20 mV
@@ -220,7 +220,8 @@ Phase split fought over its own nodes
    The split alone took 11 % and 7 % off the run at the options before (589 s to 521 s at tt, 526 s to 487 s at ss_hot), and moved the branch slopes by at most 0.0009 against the old split at the same states (python3 -m ulumap.mapcompare).
 
 Failure at a clock input edge
-   With the new split and vntol = 1e-6, trtol = 10, `make crossings` on commit bae294e stopped the map run at fs_cold_3v6 with a timestep too small at 6.1007 us, 0.66 ns into a rising clock edge; of the ten crossings whose map runs had ended when that run was stopped, it was the only failure. A trtol = 15 run at tt with the new split (vntol = 1e-6) had stopped the same way at 35.70 us. Repeated with every node saved, both show the same picture: a 10 ns step up to the edge, steps of 0.22 and 0.44 ns after it, the clock input inverter half-way, and the internal node of the run synchroniser's slave keeper (between the clocked PMOS and the one driven by q) 0.24 V above VDD, pushed there through the clocked device's overlap capacitance while both devices are off. More Newton iterations a point (itl4 = 40) stopped at the same instant. vntol back at 1e-7, trtol back at 7, or the keeper stacks reordered (clocked device next to the stored node) each passed that edge in runs to 6.4 us, but each of these changes the orbit from the start of the loosened part, so those runs show no more than that. The long decks now loosen only reltol (1e-3) and trtol (10) after the start-up, with the 10 ns step limit, and vntol stays at the sign-off's 1e-7. Against the options before, at the same states, that moved the low and high branch slopes by +0.00025 and +0.00012 at tt and by +0.00003 and +0.00007 at ss_hot, b_fit by 0.0003 and 0.0011 and the residual by -0.16 mV and +0.01 mV, all within 0.002 and 0.2 mV; at 10 MHz it was not compared on the new split. The clock-stop deck has the same option line.
+   With the new split and vntol = 1e-6, trtol = 10, `make crossings` on commit bae294e stopped the map run at fs_cold_3v6 with a timestep too small at 6.1007 us, 0.66 ns into a rising clock edge; of the ten crossings whose map runs had ended when that run was stopped, it was the only failure. A trtol = 15 run at tt with the new split (vntol = 1e-6) had stopped the same way at 35.70 us. Repeated with every node saved, both show the same picture: a 10 ns step up to the edge, steps of 0.22 and 0.44 ns after it, the clock input inverter half-way, and the internal node of the run synchroniser's slave keeper (between the clocked PMOS and the one driven by q) 0.24 V above VDD, pushed there through the clocked device's overlap capacitance while both devices are off. More Newton iterations a point (itl4 = 40) stopped at the same instant. vntol back at 1e-7, trtol back at 7, or the keeper stacks reordered (clocked device next to the stored node) each passed that edge in runs to 6.4 us, but each of these changes the orbit from the start of the loosened part, so those runs show no more than that. The long decks were then set to loosen only reltol (1e-3) and trtol (10) after the start-up, with the 10 ns step limit, and vntol at the sign-off's 1e-7 (commit 2b0a328). Against the options before, at the same states, that moved the low and high branch slopes by +0.00025 and +0.00012 at tt and by +0.00003 and +0.00007 at ss_hot, b_fit by 0.0003 and 0.0011 and the residual by -0.16 mV and +0.01 mV, all within 0.002 and 0.2 mV; at 10 MHz it was not compared on the new split. The clock-stop deck has the same option line.
+   The clean-clone `.ci/run` of commit 023025f with those decks took 26.8 minutes of wall time and 181 CPU-minutes (10,850 s of user and 26 s of system time), but two of its 25 long runs stopped with a timestep too small, so it ended in SIGNOFF FAIL: the map run at tt, mismatch sample 1, at 19.49 us, and the clock-stop run at ss_cold at 26.39 us. The first, repeated with the clock generator and comparator nodes saved, stopped late in phase 2 while the comparator's threshold inverter, its second inverter and the latch all stood near mid-rail (G close to V1), after steps of 3 to 5 ns that the 10 ns limit and trtol = 10 allowed; the second was not repeated. Every failure seen after the new split thus followed a loosened step size (trtol = 10 or 15 with the 10 ns limit), at a clock edge or at a slow high-gain crossing. The long decks are back at reltol = 1e-3 alone after the start-up, with the 2 ns step limit, the settings of the two green CI runs; the new split stays. The whole run is then expected near 230 CPU-minutes (the tt run takes 521 s against 422 s with trtol = 10), which is above the 200 that a 2-core machine gives; that budget stays unmet.
 
 A parameter named ln
    A .param called ln shadows the built-in function and breaks the PSP model cards with "Undefined parameter [l]". Bench parameters avoid the names of ngspice functions.

@@ -96,7 +96,7 @@ The figures below come from the clean-clone `.ci/run` of commit 2060cfa (`signof
 | map_residual_10mhz (stretch) | at most 10 mV | 3.06 mV | ss_cold | extracted |
 | map_vg_low_10mhz, map_vg_high_10mhz (stretch) | at least 0.5 V | 0.778 V, 0.912 V | ss_cold, ss_hot | extracted |
 
-The closed-loop gain is 1.05 by design, set by the divider that makes up part of the slope that the network parasitics take. On the extracted core the branch slopes sit at 1.46 to 1.49 and a at 0.43 to 0.45, because the wiring of nodes b to e is above the budgets of the architecture (doc/design_notes.rst, Drawn core). V1 stays inside the window in which no three equal bits can follow, which the map post step computes from the fitted branches of each run: 0.462 to 0.479 VDD against windows of 0.437 to 0.507 VDD, at least 49 mV from the nearer edge. follower_cin_variation stays on the pending list after three recorded attempts.
+The closed-loop gain is 1.05 by design, set by the divider that makes up part of the slope that the network parasitics take. On the extracted core the branch slopes sit at 1.46 to 1.49 and a at 0.43 to 0.45, because the wiring of nodes b to e is above the budgets of the architecture (design notes, Drawn core). V1 stays inside the window in which no three equal bits can follow, which the map post step computes from the fitted branches of each run: 0.462 to 0.479 VDD against windows of 0.437 to 0.507 VDD, at least 49 mV from the nearer edge. follower_cin_variation stays on the pending list after three recorded attempts.
 
 ## Required tools
 
@@ -113,13 +113,13 @@ The closed-loop gain is 1.05 by design, set by the divider that makes up part of
 
 From a fresh clone, `make` runs the whole circuit at the typical corner, prints its figures and plots the return map into doc/figures/return_map.png. `make layout` draws the core. `make check` runs the tests: pytest on the measurement code, then `signoff run` on each configuration in signoff/ after the layout is drawn. This is the test command that CI runs (`.ci/run` installs what it needs and then calls `make check`).
 
-Two sweeps are kept outside the sign-off, because CI has no time for them: `make crossings` runs the short benches and one map run at the twelve crossings of the specification's ranges that the four corners leave out (crossings/crossings.toml) and writes doc/crossings.rst, and `make sweep10` runs the map at 10 MHz with four mismatch samples at each corner and writes doc/sweep_10mhz.rst. Both record failures too. On commit f4668f3 the twelve crossings met every row (V1 at least 38 mV inside the window, at fs, -40 C, 3.6 V), and the twenty 10 MHz runs (four corners, nominal and four mismatch samples) gave b_fit from 1.456 to 1.473, residuals of at most 3.46 mV and no run of three equal bits, all on the extracted core.
+Two sweeps are kept outside the sign-off, because CI has no time for them: `make crossings` runs the short benches and one map run at the twelve crossings of the specification's ranges that the four corners leave out (crossings/crossings.toml) and writes doc/crossings.rst, and `make sweep10` runs the map at 10 MHz with four mismatch samples at each corner and writes doc/sweep_10mhz.rst. Both record failures too. On commit 2b0a328 (new phase split) the twelve crossings met every row (V1 at least 31.7 mV inside the window, at fs, -40 C, 3.6 V), as they did on commit f4668f3, and the twenty 10 MHz runs on commit f4668f3 (four corners, nominal and four mismatch samples, old phase split) gave b_fit from 1.456 to 1.473, residuals of at most 3.46 mV and no run of three equal bits, all on the extracted core.
 
 Figures that are not met yet, and every part of the specification that is not built yet, are listed in signoff/pending, which every sign-off run prints.
 
 ## Run times
 
-The clean-clone `.ci/run` of commit 2060cfa (empty HOME, 8 cores) took 40.6 minutes of wall time and 256 CPU-minutes (15,340 s of user and 38 s of system time). That is within the 45 minutes allowed on 8 cores while the model and the flow are added, above the 30-minute aim, and above the 200 CPU-minutes that a 2-core machine can give in CI's two hours, so that budget is not met yet. The run holds 25 long transients (17 map runs at 5 MHz, four at 10 MHz and four clock-stop runs), each about 13 minutes of CPU with eight sharing the cores, and about 60 short runs. One map run on the extracted core (5 and 10 MHz at tt, with `signoff sim` on commit b73b7d3, before the layout key went into the sign-off) took 767 s of wall time and 1,145 s of CPU for the pair while other runs shared the machine. The clean-clone run of commit b0a9a66, which also judges the window, strobe and excursion rows at every corner, was green as well, in 42.3 minutes (the 10 MHz sweep shared the machine for its first 14) and 246 CPU-minutes. The first cut's clean-clone run took 77 minutes and 572 CPU-minutes. The cuts since then are the 10 MHz rows without mismatch samples (four long runs instead of sixteen), the map deck ended 204 periods after 2.4 us, the clock-stop deck stopped ten periods after RUN rises, and reltol = 1e-3 after the start-up of the long decks (doc/design_notes.rst, Benches).
+The clean-clone `.ci/run` of commit 2060cfa (empty HOME, 8 cores) took 40.6 minutes of wall time and 256 CPU-minutes (15,340 s of user and 38 s of system time). That is within the 45 minutes allowed on 8 cores while the model and the flow are added, above the 30-minute aim, and above the 200 CPU-minutes that a 2-core machine can give in CI's two hours, so that budget is not met yet. The run holds 25 long transients (17 map runs at 5 MHz, four at 10 MHz and four clock-stop runs), each about 13 minutes of CPU with eight sharing the cores, and about 60 short runs. One map run on the extracted core (5 and 10 MHz at tt, with `signoff sim` on commit b73b7d3, before the layout key went into the sign-off) took 767 s of wall time and 1,145 s of CPU for the pair while other runs shared the machine. The clean-clone run of commit b0a9a66, which also judges the window, strobe and excursion rows at every corner, was green as well, in 42.3 minutes (the 10 MHz sweep shared the machine for its first 14) and 246 CPU-minutes. The first cut's clean-clone run took 77 minutes and 572 CPU-minutes. The cuts since then are the 10 MHz rows without mismatch samples (four long runs instead of sixteen), the map deck ended 204 periods after 2.4 us, the clock-stop deck stopped ten periods after RUN rises, and reltol = 1e-3 after the start-up of the long decks (design notes, Benches). The phase split of the clock generator later lost a cross-coupled pair whose contention stopped long runs (design notes, Phase split fought over its own nodes); a clean-clone run of commit 023025f, whose long decks also loosened trtol to 10 with a 10 ns step limit, took 26.8 minutes and 181 CPU-minutes but ended in SIGNOFF FAIL because two of its 25 long runs stopped with a timestep too small, so the decks went back to reltol = 1e-3 alone (design notes, Failure at a clock input edge). The clean-clone run of the final commit ba76472 was started at the end of the session and its result is not recorded here; the CPU budget of 200 minutes is not met.
 
 Each bench's time limit in signoff/ulumap.toml is at least twice its longest run in that CI run, with one minute as the floor.
 
