@@ -35,10 +35,11 @@ xcrund rund 0 cparasitic c=10f
 .control
 save vdd h clk xchip.ph1 xchip.run
 
-* start-up, stop and restart at the sign-off tolerances, the bits after the restart at reltol = 1e-3
+* start-up, stop and restart at the sign-off tolerances, the bits after the restart at the map deck's options
+* With those options from the start, the ss_cold run stopped 1.95 us into the stop, as the clock-loss timer trips.
 stop when time=8.8u
 run
-option reltol=1e-3
+option reltol=1e-3 trtol=10 vntol=1e-6
 resume
 write clock_stop.raw v(vdd) v(h) v(clk) v(xchip.ph1) v(xchip.run)
 .endc

@@ -32,12 +32,12 @@ xcrund rund 0 cparasitic c=10f
 * node c of the drawn core is xcore.xswitch_c in the extracted netlist and xcore.xswitch.c in the schematic
 save vdd vddd vg h hd stb rund xchip.ph1 xchip.run xchip.xcore.xswitch.c xchip.xcore.xswitch_c vf vvdd#branch
 
-* start-up at the sign-off tolerances, the 204 periods after it at reltol = 1e-3
-* Timestep failures at reltol = 1e-3 fell on the start-up edges of RDY and the run synchroniser.
-* trtol = 10 and a 10 ns step limit ran a fifth faster but stopped two runs of 25 in CI (design notes, CPU time of the long runs).
+* start-up at the sign-off tolerances, the 204 periods after it at reltol = 1e-3, trtol = 10 and vntol = 1e-6
+* At reltol = 1e-3 the start-up edges of RDY and the run synchroniser stop runs with a timestep too small.
+* The 2 ns step limit stays: with a 10 ns limit, trtol = 10 stopped two runs of 25 in CI (design notes, CPU time of the long runs).
 stop when time=2.4u
 run
-option reltol=1e-3
+option reltol=1e-3 trtol=10 vntol=1e-6
 resume
 write map.raw
 .endc

@@ -27,22 +27,24 @@ xpb out b mid vdd sg13_hv_pmos w=1.8u l=0.4u ; stacked, twice the inverter pmos
 
 * falling-edge flip-flop with asynchronous clear, minimum devices
 * master transparent while ck is high; the clear forces the master through the nand and the slave through the nor
+* each keeper has its clocked device next to the stored node: with the clocked device at the rail, the node between the
+* two devices floated while both were off and was pushed past the rail through the clocked device's overlap
 .subckt ulumap_clockgen_dff d ck ckb clr clrb q vdd vss
 xtmn d ck m1 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum pass gate
 xtmp d ckb m1 vdd sg13_hv_pmos w=0.6u l=0.4u ; minimum pass gate
 xgm m1 clrb m2 vdd vss ulumap_clockgen_nand2
-xfmp1 fm1 ck vdd vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper
-xfmp2 m1 m2 fm1 vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper
-xfmn2 m1 m2 fm2 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
-xfmn1 fm2 ckb vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
+xfmp2 fm1 m2 vdd vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper
+xfmp1 m1 ck fm1 vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper, clocked device next to the stored node
+xfmn1 m1 ckb fm2 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper, clocked device next to the stored node
+xfmn2 fm2 m2 vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
 
 xtsn m2 ckb s1 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum pass gate
 xtsp m2 ck s1 vdd sg13_hv_pmos w=0.6u l=0.4u ; minimum pass gate
 xgs s1 clr q vdd vss ulumap_clockgen_nor2
-xfsp1 fs1 ckb vdd vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper
-xfsp2 s1 q fs1 vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper
-xfsn2 s1 q fs2 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
-xfsn1 fs2 ck vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
+xfsp2 fs1 q vdd vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper
+xfsp1 s1 ckb fs1 vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper, clocked device next to the stored node
+xfsn1 s1 ck fs2 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper, clocked device next to the stored node
+xfsn2 fs2 q vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
 .ends ulumap_clockgen_dff
 
 * phase buffer with matched true and complement outputs
