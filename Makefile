@@ -22,6 +22,7 @@ test:
 	python3 -m pytest -q tests
 
 signoff: layout
+	@echo 'Not met yet or not built yet (signoff/pending):'; sed 's/^/  /' signoff/pending
 	for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff

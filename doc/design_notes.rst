@@ -115,7 +115,7 @@ Leak on f in the clock-stop bench
    The first clock-stop bench pulled node f toward VSS through 3 MOhm for the whole run. That is about 0.5 uA, which moves C4 by about 0.75 V in one clock period, so the map stayed near the low rail from the start and the longest run of equal bits was 17. The leak now goes through an NMOS switch that the bench turns on only while the clock is stopped.
 
 Timestep failures at reltol = 1e-3
-   At reltol = 1e-3 the map run stopped with a timestep too small between 1.2 and 5 us, and ngspice named node en or clk. Those are only the first nodes in its list; each failing point was an edge of the start-up logic. The bias and clock generator alone failed at the RDY edge (1.23 us), and two of the clock generator's flip-flops alone, clocked from a pulse through 1 kOhm, failed within 0.5 us. Without their keepers the flip-flops ran 20 us, with 10 ns clock edges they ran, and with the charge tolerance of ngspice lowered from its default of 1e-14 C to 1e-16 C they ran too. Every logic node of the clock generator swings only about 3 to 10 fC, which suggests that at the default the truncation-error check does not follow a keeper or a cross-coupled pair through its regeneration and the step runs across it. A Schmitt trigger on the ready detector first removed the RDY case, but with the lower charge tolerance it became the one failing start-up of thirteen on the extracted core, so it was taken out again. With chgtol = 1e-16 the map run of the crossing sf_cold_3v6 still stopped at the RDY edge (1.22 us, extracted core). A buffer on RDY in the clock generator removed that case, but three of 24 start-ups to 3 us at the twelve crossings (5 and 10 MHz) then failed at the RDY edge or the first synchroniser edges (1.22 to 1.37 us), and one such deck passed or failed with nothing changed but the list of saved vectors. None of these circuit changes removed the failures, so the long decks run their start-up at the sign-off tolerance (reltol = 1e-4) and loosen it only for the periods that they judge (ngspice stop, option and resume in the deck). The failures after the start-up were later traced to the phase split (Phase split fought over its own nodes, below).
+   At reltol = 1e-3 the map run stopped with a timestep too small between 1.2 and 5 us, and ngspice named node en or clk. Those are only the first nodes in its list; each failing point was an edge of the start-up logic. The bias and clock generator alone failed at the RDY edge (1.23 us), and two of the clock generator's flip-flops alone, clocked from a pulse through 1 kOhm, failed within 0.5 us. Without their keepers the flip-flops ran 20 us, with 10 ns clock edges they ran, and with the charge tolerance of ngspice lowered from its default of 1e-14 C to 1e-16 C they ran too. Every logic node of the clock generator swings only about 3 to 10 fC, which suggests that at the default the truncation-error check does not follow a keeper or a cross-coupled pair through its regeneration and the step runs across it. A Schmitt trigger on the ready detector first removed the RDY case, but with the lower charge tolerance it became the one failing start-up of thirteen on the extracted core, so it was taken out again. With chgtol = 1e-16 the map run of the crossing sf_cold_3v6 still stopped at the RDY edge (1.22 us, extracted core). A buffer on RDY in the clock generator removed that case, but three of 24 start-ups to 3 us at the twelve crossings (5 and 10 MHz) then failed at the RDY edge or the first synchroniser edges (1.22 to 1.37 us), and one such deck passed or failed with nothing changed but the list of saved vectors. None of these circuit changes removed the failures, so the long decks run their start-up at the sign-off tolerance (reltol = 1e-4) and loosen it only for the periods that they judge (ngspice stop, option and resume in the deck). The failures after the start-up were later traced to the phase split (Phase split fought over its own nodes, below). The keepers of the clock generator's flip-flops were later reordered (Keeper stacks and the last options of the long runs, below), but with the whole deck at reltol = 1e-3 that did not remove the start-up failures either: four of 25 long runs then stopped with a timestep too small at node en, three of them at 1.17 to 1.18 us. The start-up stays at the sign-off tolerance.
 
 Simulator options of the long runs
    A 7 us map run at the old options (reltol = 1e-4, trtol = 3, tt, schematic) took 16,979 accepted and 6,144 rejected time points and 78,077 Newton iterations, so about 550 accepted points a period, a rejected step for every three accepted ones and 3.4 iterations a point. The accepted points fall mostly within 10 ns after each clock edge (about 190 after the rising edge and 230 after the falling one), and 86 % of the run time is spent evaluating the devices. The sign-off options are now klu, method = gear, reltol = 1e-4, chgtol = 1e-16, rshunt = 1e12, abstol = 1e-11 and vntol = 1e-7, with trtol at its default, and the map and clock-stop decks run at reltol = 1e-3 after their start-up. A 7 us run at reltol = 1e-3 took 65.5 s against 91.8 s with the old options (reltol = 1e-4, trtol = 3). KLU alone saves about 6 %, trtol = 15 failed at 10 MHz, and method = trap failed at the first clock edges. Two runs of the chaotic map follow different orbits, so their fitted slopes differ by the spread of the sampled states: the solver alone (KLU against the default, same tolerances) moved the branch slopes at tt by 0.0025 and 0.0028. The options were therefore compared at the same states, with python3 -m ulumap.mapcompare, which fits each branch of the reference run with a cubic and takes the slope and rms of the other run's deviation from it. On the extracted core, whole runs at reltol = 1e-3 (map runs with `signoff sim` on commit b73b7d3) against the old options gave:
@@ -222,6 +222,46 @@ Phase split fought over its own nodes
 Failure at a clock input edge
    With the new split and vntol = 1e-6, trtol = 10, `make crossings` on commit bae294e stopped the map run at fs_cold_3v6 with a timestep too small at 6.1007 us, 0.66 ns into a rising clock edge; of the ten crossings whose map runs had ended when that run was stopped, it was the only failure. A trtol = 15 run at tt with the new split (vntol = 1e-6) had stopped the same way at 35.70 us. Repeated with every node saved, both show the same picture: a 10 ns step up to the edge, steps of 0.22 and 0.44 ns after it, the clock input inverter half-way, and the internal node of the run synchroniser's slave keeper (between the clocked PMOS and the one driven by q) 0.24 V above VDD, pushed there through the clocked device's overlap capacitance while both devices are off. More Newton iterations a point (itl4 = 40) stopped at the same instant. vntol back at 1e-7, trtol back at 7, or the keeper stacks reordered (clocked device next to the stored node) each passed that edge in runs to 6.4 us, but each of these changes the orbit from the start of the loosened part, so those runs show no more than that. The long decks were then set to loosen only reltol (1e-3) and trtol (10) after the start-up, with the 10 ns step limit, and vntol at the sign-off's 1e-7 (commit 2b0a328). Against the options before, at the same states, that moved the low and high branch slopes by +0.00025 and +0.00012 at tt and by +0.00003 and +0.00007 at ss_hot, b_fit by 0.0003 and 0.0011 and the residual by -0.16 mV and +0.01 mV, all within 0.002 and 0.2 mV; at 10 MHz it was not compared on the new split. The clock-stop deck has the same option line.
    The clean-clone `.ci/run` of commit 023025f with those decks took 26.8 minutes of wall time and 181 CPU-minutes (10,850 s of user and 26 s of system time), but two of its 25 long runs stopped with a timestep too small, so it ended in SIGNOFF FAIL: the map run at tt, mismatch sample 1, at 19.49 us, and the clock-stop run at ss_cold at 26.39 us. The first, repeated with the clock generator and comparator nodes saved, stopped late in phase 2 while the comparator's threshold inverter, its second inverter and the latch all stood near mid-rail (G close to V1), after steps of 3 to 5 ns that the 10 ns limit and trtol = 10 allowed; the second was not repeated. Every failure seen after the new split thus followed a loosened step size (trtol = 10 or 15 with the 10 ns limit), at a clock edge or at a slow high-gain crossing. The long decks are back at reltol = 1e-3 alone after the start-up, with the 2 ns step limit, the settings of the two green CI runs; the new split stays. The whole run is then expected near 230 CPU-minutes (the tt run takes 521 s against 422 s with trtol = 10), which is above the 200 that a 2-core machine gives; that budget stays unmet.
+
+Keeper stacks and the last options of the long runs
+   The CI run of commit f292f66 (long decks at reltol = 1e-3 alone after the start-up, 2 ns step limit) was green in 35.1 minutes (2,105 s); its CPU time was not recorded. Where the time of a period goes was read from a map run at tt on that commit: about 453 accepted time points a period at reltol = 1e-3, against about 1,070 at 1e-4, of which about 150 fall within 11 ns after the rising clock edge and about 200 between 90 and 110 ns, around the falling edge; the two delay cells of the clock generator account for about 17 % of the points, and the start-up to 2.4 us holds about 7,850.
+
+   Three variants of the loosened part were then run with `signoff sim`, eight runs at once on the 8 cores:
+
+   - trtol = 10 after the start-up with the 2 ns step limit kept (old keepers): all 25 long runs of CI, the twelve crossings' map runs and the 5 and 10 MHz pair at ss_hot completed. At the same states (python3 -m ulumap.mapcompare) it moved the low and high branch slopes by +0.00005 and +0.00007 at tt and by +0.00013 and -0.00034 at ss_hot, and the residual from 1.698 to 1.625 mV at tt and from 2.19 to 2.30 mV at ss_hot. A map run took 519 s of CPU at tt and 503 s at ss_hot, against 614 s and 562 s before (timing spread about 4 %).
+   - The keepers of the clock generator's flip-flops reordered so that the clocked device sits next to the stored node, since the node between a clocked device at the rail and the data device floated while both were off and was pushed past the rail through the clocked device's overlap capacitance (Failure at a clock input edge, above), and the whole deck at reltol = 1e-3, trtol = 10 and vntol = 1e-6 from the start: four of the 25 long runs stopped with a timestep too small at node en (the map runs of ff_cold mismatch samples 1 and 2 at 1.17 to 1.18 us, the clock-stop run at ff_cold at 1.18 us and the one at ss_cold at 5.694 us, 1.95 us into the clock stop, as the clock-loss timer trips). The other 21 gave b_fit from 1.463 to 1.475, no run of three equal bits and a V1 margin of at least 70 mV, in 10,126 s of CPU together. Whole runs at 1e-3 from the start took 503 s at tt and 476 s at ss_hot in the same comparison as above, so the start-up at the sign-off tolerance costs about 3 %.
+   - The reordered keepers, the start-up at the sign-off tolerance and reltol = 1e-3, trtol = 10 and vntol = 1e-6 after it, with the 2 ns step limit (commit 133f6c4): the four runs that had stopped in the second variant completed (the map runs at ff_cold, nominal and mismatch samples 1 and 2, with V1 margins of 68.7 mV and more, and the clock-stop runs at ff_cold and ss_cold; none held three equal bits). Against commit f292f66 at the same states:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Change of the low and high branch slope
+        - Deviation rms at the same states, reference and new
+        - b_fit and residual of the whole run, reference and new
+        - CPU of the 5 and 10 MHz pair (with extraction and post step), reference and new
+      * - tt, 5 MHz
+        - -0.00008, +0.00034
+        - 0.337, 0.322 mV (low); 0.183, 0.230 mV (high)
+        - 1.4680, 1.4652; 1.698, 1.701 mV
+        - 1,227 s, 1,053 s
+      * - tt, 10 MHz
+        - +0.00027, -0.00021
+        - 0.376, 0.403 mV; 0.308, 0.309 mV
+        - 1.4646, 1.4623; 1.751, 1.576 mV
+        -
+      * - ss_hot, 5 MHz
+        - -0.00007, -0.00006
+        - 0.264, 0.268 mV; 0.438, 0.455 mV
+        - 1.4731, 1.4727; 2.191, 2.228 mV
+        - 1,136 s, 974 s
+      * - ss_hot, 10 MHz
+        - -0.00147, +0.00019
+        - 1.826, 1.761 mV; 0.797, 0.721 mV
+        - 1.4580, 1.4569; 2.838, 2.583 mV
+        -
+
+   Every slope change at the same states is below 0.002, and every deviation rms moves by less than 0.07 mV. The whole-run figures follow different orbits: b_fit at tt, 5 MHz differs by 0.0028, which is the spread of the orbits (the solver alone moved the slopes at tt by 0.0025 and 0.0028, Simulator options of the long runs, above), and the residual at ss_hot, 10 MHz by -0.26 mV. This set stands; it takes about 14 % off each long run against commit f292f66. The clean-clone `.ci/run` of commit 133f6c4 with it was green in 37.6 minutes and took 240 CPU-minutes (14,375 s of user and 39 s of system time), still above the 200 that a 2-core machine gives. The two map runs at tt (5 and 10 MHz) took 974 s of CPU alone on two cores (`signoff sim` under taskset) against 1,053 s with eight other runs sharing the 8 cores, so a 2-core machine would need roughly 220 CPU-minutes, an estimate. This is the third recorded attempt at the CPU budget (reltol = 1e-3 after the start-up, 246 and 256 CPU-minutes; trtol = 10 with a 10 ns step limit, 181 CPU-minutes but two stopped runs; this set, 240), so the budget stays in signoff/pending with this figure until the whole specification is built. The crossings and the 10 MHz sweep were not repeated with these keepers and options.
 
 A parameter named ln
    A .param called ln shadows the built-in function and breaks the PSP model cards with "Undefined parameter [l]". Bench parameters avoid the names of ngspice functions.

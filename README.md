@@ -48,13 +48,13 @@ The top level, cells/ulumap.sp, joins the blocks and is included by the testbenc
 | STB | output | VDDD CMOS | rises when phase 1 ends. It does not toggle while RUN is low |
 | RUND | output | VDDD CMOS | RUN in the core domain, low during the preset |
 
-CLK high gives phase 1, in which the follower charges C1, C2 and the plates of C3 to the state and the latched bit drives plate b of C2. CLK low gives phase 2, in which the charge is redistributed onto C4 and the follower tracks the new state while the latch is transparent. The phases do not overlap by 3 to 6 ns. While RUN is low, phase 1 is held, the follower output is clamped to VSS, the latch is reset and node f is pulled to VDD. The first phase 2 after the preset redistributes that charge, but the first state that it makes is not VDD/2. It is measured at 2.10 V (0.636 VDD) at tt, 1.85 to 1.88 V (0.62 to 0.63 VDD) at ss_cold and ss_hot and 2.34 to 2.38 V (0.65 to 0.66 VDD) at ff_cold, over the nominal runs and mismatch samples of the sign-off (extracted core, the .ci/run of commit 2060cfa). RUN rises on a falling CLK edge once EN and RDY are high, and falls when EN falls or when CLK stops at one level for about 2 us. The health monitor that will take HD, STB and RUND and give ALARM and READY is not built yet, and the first bits after every preset are predictable, so no bit is for use until that monitor has passed its start-up test.
+CLK high gives phase 1, in which the follower charges C1, C2 and the plates of C3 to the state and the latched bit drives plate b of C2. CLK low gives phase 2, in which the charge is redistributed onto C4 and the follower tracks the new state while the latch is transparent. The phases do not overlap by 3 to 6 ns. While RUN is low, phase 1 is held, the follower output is clamped to VSS, the latch is reset and node f is pulled to VDD. The first phase 2 after the preset redistributes that charge, but the first state that it makes is not VDD/2. It is measured at 2.09 to 2.11 V (0.633 to 0.639 VDD) at tt, 1.85 to 1.87 V (0.617 to 0.625 VDD) at ss_cold and ss_hot and 2.34 to 2.36 V (0.651 to 0.656 VDD) at ff_cold, over the map runs of the sign-off (extracted core, the clean-clone .ci/run of commit 133f6c4). RUN rises on a falling CLK edge once EN and RDY are high, and falls when EN falls or when CLK stops at one level for about 2 us. The health monitor that will take HD, STB and RUND and give ALARM and READY is not built yet, and the first bits after every preset are predictable, so no bit is for use until that monitor has passed its start-up test.
 
 ## Drawn core
 
 ulumap_core, the follower with the switch network and its capacitors, is drawn by layout/ulumap_core.py, a klayout.db script that places the kit's PCells one at a time and writes build/gds/ulumap_core.gds (`make layout`). The capacitor array is a 5 by 7 array of 133 fF units with a ring of dummies, in which C1, C2, C3 and C4 each have their centroid at the centre and C4 is the centre unit. The switches stand in a column east of the array, and node f runs straight to the follower's input under a shield tied to g. The follower is drawn in two parts: the input pairs (common centroid, split into halves, dummies at the ends) and the folded cascode with its degeneration on the west, and the bias, the class-AB stacks and control, the output stage, the Miller capacitors and the 21-unit rhigh divider (top unit in the middle) on the east. The sign-off configuration signoff/ulumap_core.toml runs the kit's DRC, LVS and capacitance extraction on it and judges core_follower_pm on the extracted netlist, and signoff/ulumap.toml simulates every bench through the core on that extracted netlist.
 
-Its figures below come from the extraction in the clean-clone `.ci/run` of commit 2060cfa.
+Its figures below come from the extraction in the clean-clone `.ci/run` of commit 133f6c4.
 
 | Figure | Value |
 |---|---|
@@ -66,17 +66,17 @@ Its figures below come from the extraction in the clean-clone `.ci/run` of commi
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 2060cfa (`signoff run` on signoff/ulumap.toml and signoff/ulumap_core.toml). Every bench that passes through ulumap_core simulates its extracted layout (capacitance only); the bias, clock generator and comparator are simulated from their schematics with estimated wire loads. The model and the health monitor are not built yet. The worst value over the corners and samples is given, with where it occurs.
+The figures below come from the clean-clone `.ci/run` of commit 133f6c4 (`signoff run` on signoff/ulumap.toml and signoff/ulumap_core.toml). Every bench that passes through ulumap_core simulates its extracted layout (capacitance only); the bias, clock generator and comparator are simulated from their schematics with estimated wire loads. The model and the health monitor are not built yet. The worst value over the corners and samples is given, with where it occurs.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| map_b_typ (fitted slope, tt) | 1.40 to 1.60 | 1.467 (branches 1.476 and 1.467, a = 0.439) | tt | extracted |
-| map_residual_typ | at most 10 mV | 1.67 mV | tt | extracted |
-| map_b (every corner, four mismatch samples) | 1.40 to 1.60 | 1.460 to 1.485 | ff_cold sample 2, ss_cold sample 1 | extracted |
-| map_residual | at most 10 mV | 3.40 mV | ss_cold sample 4 | extracted |
-| map_vg_low | at least 0.5 V | 0.761 V | ss_cold sample 3 | extracted |
-| map_vg_high (VDD less the highest state) | at least 0.5 V | 0.887 V | ss_hot sample 1 | extracted |
-| supply_current | at most 470 uA | 354 uA | tt | extracted |
+| map_b_typ (fitted slope, tt) | 1.40 to 1.60 | 1.465 (branches 1.477 and 1.465, a = 0.439) | tt | extracted |
+| map_residual_typ | at most 10 mV | 1.70 mV | tt | extracted |
+| map_b (every corner, four mismatch samples) | 1.40 to 1.60 | 1.460 to 1.474 | ff_cold sample 1, ss_hot sample 4 | extracted |
+| map_residual | at most 10 mV | 3.25 mV | ss_cold sample 1 | extracted |
+| map_vg_low | at least 0.5 V | 0.756 V | ss_cold sample 3 | extracted |
+| map_vg_high (VDD less the highest state) | at least 0.5 V | 0.903 V | ss_hot sample 4 | extracted |
+| supply_current | at most 470 uA | 352 uA | tt | extracted |
 | follower_gain (closed-loop gain, 0.5 V to VDD - 0.5 V) | at least 0.995 | 1.050 | every corner at 3.0 V, -40 and 125 C | extracted |
 | follower_pm (phase margin, phase 1 load) | at least 55 deg | 62.1 deg | ff_cold | extracted |
 | core_follower_pm (drawn core alone) | at least 55 deg | 62.1 deg | ff_cold | extracted |
@@ -84,19 +84,19 @@ The figures below come from the clean-clone `.ci/run` of commit 2060cfa (`signof
 | follower_offset (sigma of 30 samples) | at most 3 mV | 2.06 mV | tt | extracted |
 | bias_startup | at most 5 us | 0.47 us | ss_cold | schematic |
 | map_longest_run (own row) | at most 2 | 2 | every corner and sample | extracted |
-| map_v1_margin (own row) | at least 0 mV | 49 mV | ss_hot sample 1 | extracted |
-| hd_setup, hd_hold (own rows) | at least 3 ns | 89.8 ns, 5.17 ns | ff_cold sample 1, ff_cold sample 4 | extracted |
+| map_v1_margin (own row) | at least 0 mV | 66.8 mV | ss_hot sample 3 | extracted |
+| hd_setup, hd_hold (own rows) | at least 3 ns | 108.2 ns, 4.31 ns | ss_hot sample 4, ff_cold sample 1 | extracted |
 | vc_excursion (own row) | at most 300 mV | 0 mV | every run | extracted |
 | clock_stop_restart (own row) | at most 2 | 2 | every corner | extracted |
 | follower_cin_variation (own row) | at most 5 fF | 19.2 fF, missed | ff_cold | extracted |
 | model_b | at most 0.02 | not built |  |  |
 | health_bench, health_reset, health_route, health_setup, health_hold |  | not built |  |  |
 | entropy (stretch) | at least 0.53 | not built (model) |  |  |
-| map_b_10mhz and map_b_typ_10mhz (stretch, four corners without mismatch) | 1.40 to 1.60 | 1.459 | ss_hot | extracted |
-| map_residual_10mhz (stretch) | at most 10 mV | 3.06 mV | ss_cold | extracted |
-| map_vg_low_10mhz, map_vg_high_10mhz (stretch) | at least 0.5 V | 0.778 V, 0.912 V | ss_cold, ss_hot | extracted |
+| map_b_10mhz and map_b_typ_10mhz (stretch, four corners without mismatch) | 1.40 to 1.60 | 1.457 | ss_hot | extracted |
+| map_residual_10mhz (stretch) | at most 10 mV | 3.09 mV | ss_cold | extracted |
+| map_vg_low_10mhz, map_vg_high_10mhz (stretch) | at least 0.5 V | 0.762 V, 0.912 V | ss_cold, ss_hot | extracted |
 
-The closed-loop gain is 1.05 by design, set by the divider that makes up part of the slope that the network parasitics take. On the extracted core the branch slopes sit at 1.46 to 1.49 and a at 0.43 to 0.45, because the wiring of nodes b to e is above the budgets of the architecture (design notes, Drawn core). V1 stays inside the window in which no three equal bits can follow, which the map post step computes from the fitted branches of each run: 0.462 to 0.479 VDD against windows of 0.437 to 0.507 VDD, at least 49 mV from the nearer edge. follower_cin_variation stays on the pending list after three recorded attempts.
+The closed-loop gain is 1.05 by design, set by the divider that makes up part of the slope that the network parasitics take. On the extracted core the branch slopes sit at 1.46 to 1.48 and a at 0.43 to 0.44, because the wiring of nodes b to e is above the budgets of the architecture (design notes, Drawn core). V1 stays inside the window in which no three equal bits can follow, which the map post step computes from the fitted branches of each run: 0.460 to 0.481 VDD against windows of 0.438 to 0.508 VDD, at least 66.8 mV from the nearer edge. follower_cin_variation stays on the pending list after three recorded attempts.
 
 ## Required tools
 
@@ -113,19 +113,19 @@ The closed-loop gain is 1.05 by design, set by the divider that makes up part of
 
 From a fresh clone, `make` runs the whole circuit at the typical corner, prints its figures and plots the return map into doc/figures/return_map.png. `make layout` draws the core. `make check` runs the tests: pytest on the measurement code, then `signoff run` on each configuration in signoff/ after the layout is drawn. This is the test command that CI runs (`.ci/run` installs what it needs and then calls `make check`).
 
-Two sweeps are kept outside the sign-off, because CI has no time for them: `make crossings` runs the short benches and one map run at the twelve crossings of the specification's ranges that the four corners leave out (crossings/crossings.toml) and writes doc/crossings.rst, and `make sweep10` runs the map at 10 MHz with four mismatch samples at each corner and writes doc/sweep_10mhz.rst. Both record failures too. On commit 2b0a328 (new phase split) the twelve crossings met every row (V1 at least 31.7 mV inside the window, at fs, -40 C, 3.6 V), as they did on commit f4668f3, and the twenty 10 MHz runs on commit f4668f3 (four corners, nominal and four mismatch samples, old phase split) gave b_fit from 1.456 to 1.473, residuals of at most 3.46 mV and no run of three equal bits, all on the extracted core.
+Two sweeps are kept outside the sign-off, because CI has no time for them: `make crossings` runs the short benches and one map run at the twelve crossings of the specification's ranges that the four corners leave out (crossings/crossings.toml) and writes doc/crossings.rst, and `make sweep10` runs the map at 10 MHz with four mismatch samples at each corner and writes doc/sweep_10mhz.rst. Both record failures too. On commit 2b0a328 (new phase split) the twelve crossings met every row (V1 at least 31.7 mV inside the window, at fs, -40 C, 3.6 V), as they did on commit f4668f3, and the twenty 10 MHz runs on commit f4668f3 (four corners, nominal and four mismatch samples, old phase split) gave b_fit from 1.456 to 1.473, residuals of at most 3.46 mV and no run of three equal bits, all on the extracted core. Neither was repeated with the reordered keepers and the long-deck options of commit 133f6c4.
 
-Figures that are not met yet, and every part of the specification that is not built yet, are listed in signoff/pending, which every sign-off run prints.
+Figures that are not met yet, and every part of the specification that is not built yet, are listed in signoff/pending. `make signoff` (and so CI) prints the whole list before the sign-off runs, and each sign-off run marks the failing rows that it holds as open.
 
 ## Run times
 
-The clean-clone `.ci/run` of commit 2060cfa (empty HOME, 8 cores) took 40.6 minutes of wall time and 256 CPU-minutes (15,340 s of user and 38 s of system time). That is within the 45 minutes allowed on 8 cores while the model and the flow are added, above the 30-minute aim, and above the 200 CPU-minutes that a 2-core machine can give in CI's two hours, so that budget is not met yet. The run holds 25 long transients (17 map runs at 5 MHz, four at 10 MHz and four clock-stop runs), each about 13 minutes of CPU with eight sharing the cores, and about 60 short runs. One map run on the extracted core (5 and 10 MHz at tt, with `signoff sim` on commit b73b7d3, before the layout key went into the sign-off) took 767 s of wall time and 1,145 s of CPU for the pair while other runs shared the machine. The clean-clone run of commit b0a9a66, which also judges the window, strobe and excursion rows at every corner, was green as well, in 42.3 minutes (the 10 MHz sweep shared the machine for its first 14) and 246 CPU-minutes. The first cut's clean-clone run took 77 minutes and 572 CPU-minutes. The cuts since then are the 10 MHz rows without mismatch samples (four long runs instead of sixteen), the map deck ended 204 periods after 2.4 us, the clock-stop deck stopped ten periods after RUN rises, and reltol = 1e-3 after the start-up of the long decks (design notes, Benches). The phase split of the clock generator later lost a cross-coupled pair whose contention stopped long runs (design notes, Phase split fought over its own nodes); a clean-clone run of commit 023025f, whose long decks also loosened trtol to 10 with a 10 ns step limit, took 26.8 minutes and 181 CPU-minutes but ended in SIGNOFF FAIL because two of its 25 long runs stopped with a timestep too small, so the decks went back to reltol = 1e-3 alone (design notes, Failure at a clock input edge). The clean-clone run of the final commit ba76472 was started at the end of the session and its result is not recorded here; the CPU budget of 200 minutes is not met.
+The clean-clone `.ci/run` of commit 133f6c4 (empty HOME, 8 cores) was green in 37.6 minutes of wall time and took 240 CPU-minutes (14,375 s of user and 39 s of system time). That is within the 45 minutes allowed on 8 cores, above the 30-minute aim, and above the 200 CPU-minutes that a 2-core machine can give in CI's two hours, so that budget is not met and stands in signoff/pending with this figure. The run holds 25 long transients (17 map runs at 5 MHz, four at 10 MHz and four clock-stop runs), which by the CPU times of single runs take about nine tenths of the whole, and about 60 short runs. The map runs at tt (5 and 10 MHz) took 974 s of CPU with the two alone on two cores (`signoff sim` under taskset on commit 133f6c4) against 1,053 s with eight other runs sharing the 8 cores, so a 2-core machine would need roughly 220 CPU-minutes for the whole run; that is an estimate, not a measurement. Earlier clean-clone runs: the first cut, 77 minutes and 572 CPU-minutes; commit 2060cfa, 40.6 minutes and 256 CPU-minutes; commit b0a9a66, 42.3 minutes and 246 CPU-minutes; commit 023025f, 26.8 minutes and 181 CPU-minutes but SIGNOFF FAIL, because its decks loosened trtol to 10 with a 10 ns step limit and two of its 25 long runs stopped with a timestep too small; the CI run of commit f292f66 (decks at reltol = 1e-3 alone after the start-up) was green in 35.1 minutes, with its CPU time not recorded. The cuts since the first cut are the 10 MHz rows without mismatch samples, the map deck ended 204 periods after 2.4 us, the clock-stop deck stopped ten periods after RUN rises, a phase split without contention, keepers with the clocked device next to the stored node, and reltol = 1e-3, trtol = 10 and vntol = 1e-6 after the start-up of the long decks with the 2 ns step limit kept (design notes, Keeper stacks and the last options of the long runs).
 
 Each bench's time limit in signoff/ulumap.toml is at least twice its longest run in that CI run, with one minute as the floor.
 
 ![Return map at tt](doc/figures/return_map.png)
 
-The return map above holds the 200 sampled iterations of the tt map run of the `.ci/run` of commit 2060cfa (extracted core).
+The return map above holds the 200 sampled iterations of the tt map run of the clean-clone `.ci/run` of commit 133f6c4 (extracted core), drawn with python3 -m ulumap.plots returnmap.
 
 ## Documents
 
