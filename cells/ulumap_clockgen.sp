@@ -28,7 +28,7 @@ xpb out b mid vdd sg13_hv_pmos w=1.8u l=0.4u ; stacked, twice the inverter pmos
 * falling-edge flip-flop with asynchronous clear, minimum devices
 * master transparent while ck is high; the clear forces the master through the nand and the slave through the nor
 * each keeper has its clocked device next to the stored node: with the clocked device at the rail, the node between the
-* two devices floated while both were off and was pushed past the rail through the clocked device's overlap
+* two devices floated while both were off and was pushed past the rail through the clocked device's overlap capacitance
 .subckt ulumap_clockgen_dff d ck ckb clr clrb q vdd vss
 xtmn d ck m1 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum pass gate
 xtmp d ckb m1 vdd sg13_hv_pmos w=0.6u l=0.4u ; minimum pass gate

@@ -226,7 +226,7 @@ Failure at a clock input edge
 Keeper stacks and the last options of the long runs
    The CI run of commit f292f66 (long decks at reltol = 1e-3 alone after the start-up, 2 ns step limit) was green in 35.1 minutes (2,105 s); its CPU time was not recorded. Where the time of a period goes was read from a map run at tt on that commit: about 453 accepted time points a period at reltol = 1e-3, against about 1,070 at 1e-4, of which about 150 fall within 11 ns after the rising clock edge and about 200 between 90 and 110 ns, around the falling edge; the two delay cells of the clock generator account for about 17 % of the points, and the start-up to 2.4 us holds about 7,850.
 
-   Three variants of the loosened part were then run with `signoff sim`, eight runs at once on the 8 cores:
+   Three variants of the loosened part were then run with `signoff sim` on copies of the decks and the clock generator on commit f292f66, eight runs at once on the 8 cores:
 
    - trtol = 10 after the start-up with the 2 ns step limit kept (old keepers): all 25 long runs of CI, the twelve crossings' map runs and the 5 and 10 MHz pair at ss_hot completed. At the same states (python3 -m ulumap.mapcompare) it moved the low and high branch slopes by +0.00005 and +0.00007 at tt and by +0.00013 and -0.00034 at ss_hot, and the residual from 1.698 to 1.625 mV at tt and from 2.19 to 2.30 mV at ss_hot. A map run took 519 s of CPU at tt and 503 s at ss_hot, against 614 s and 562 s before (timing spread about 4 %).
    - The keepers of the clock generator's flip-flops reordered so that the clocked device sits next to the stored node, since the node between a clocked device at the rail and the data device floated while both were off and was pushed past the rail through the clocked device's overlap capacitance (Failure at a clock input edge, above), and the whole deck at reltol = 1e-3, trtol = 10 and vntol = 1e-6 from the start: four of the 25 long runs stopped with a timestep too small at node en (the map runs of ff_cold mismatch samples 1 and 2 at 1.17 to 1.18 us, the clock-stop run at ff_cold at 1.18 us and the one at ss_cold at 5.694 us, 1.95 us into the clock stop, as the clock-loss timer trips). The other 21 gave b_fit from 1.463 to 1.475, no run of three equal bits and a V1 margin of at least 70 mV, in 10,126 s of CPU together. Whole runs at 1e-3 from the start took 503 s at tt and 476 s at ss_hot in the same comparison as above, so the start-up at the sign-off tolerance costs about 3 %.

@@ -119,7 +119,7 @@ Figures that are not met yet, and every part of the specification that is not bu
 
 ## Run times
 
-The clean-clone `.ci/run` of commit 133f6c4 (empty HOME, 8 cores) was green in 37.6 minutes of wall time and took 240 CPU-minutes (14,375 s of user and 39 s of system time). That is within the 45 minutes allowed on 8 cores, above the 30-minute aim, and above the 200 CPU-minutes that a 2-core machine can give in CI's two hours, so that budget is not met and stands in signoff/pending with this figure. The run holds 25 long transients (17 map runs at 5 MHz, four at 10 MHz and four clock-stop runs), which by the CPU times of single runs take about nine tenths of the whole, and about 60 short runs. The map runs at tt (5 and 10 MHz) took 974 s of CPU with the two alone on two cores (`signoff sim` under taskset on commit 133f6c4) against 1,053 s with eight other runs sharing the 8 cores, so a 2-core machine would need roughly 220 CPU-minutes for the whole run; that is an estimate, not a measurement. Earlier clean-clone runs: the first cut, 77 minutes and 572 CPU-minutes; commit 2060cfa, 40.6 minutes and 256 CPU-minutes; commit b0a9a66, 42.3 minutes and 246 CPU-minutes; commit 023025f, 26.8 minutes and 181 CPU-minutes but SIGNOFF FAIL, because its decks loosened trtol to 10 with a 10 ns step limit and two of its 25 long runs stopped with a timestep too small; the CI run of commit f292f66 (decks at reltol = 1e-3 alone after the start-up) was green in 35.1 minutes, with its CPU time not recorded. The cuts since the first cut are the 10 MHz rows without mismatch samples, the map deck ended 204 periods after 2.4 us, the clock-stop deck stopped ten periods after RUN rises, a phase split without contention, keepers with the clocked device next to the stored node, and reltol = 1e-3, trtol = 10 and vntol = 1e-6 after the start-up of the long decks with the 2 ns step limit kept (design notes, Keeper stacks and the last options of the long runs).
+The clean-clone `.ci/run` of commit 133f6c4 (empty HOME, 8 cores) was green in 37.6 minutes of wall time and took 240 CPU-minutes (14,375 s of user and 39 s of system time). That is within the 45 minutes allowed on 8 cores, above the 30-minute aim, and above the 200 CPU-minutes that a 2-core machine can give in CI's two hours, so that budget is not met and stands in signoff/pending with this figure. The run holds 25 long transients (17 map runs at 5 MHz, four at 10 MHz and four clock-stop runs), which take about nine tenths of the whole by an estimate from the CPU times of single runs, and about 60 short runs. The map runs at tt (5 and 10 MHz) took 974 s of CPU with the two alone on two cores (`signoff sim` under taskset on commit 133f6c4) against 1,053 s with eight other runs sharing the 8 cores, so a 2-core machine would need roughly 220 CPU-minutes for the whole run; that is an estimate, not a measurement. Earlier clean-clone runs: the first cut, 77 minutes and 572 CPU-minutes; commit 2060cfa, 40.6 minutes and 256 CPU-minutes; commit b0a9a66, 42.3 minutes and 246 CPU-minutes; commit 023025f, 26.8 minutes and 181 CPU-minutes but SIGNOFF FAIL, because its decks loosened trtol to 10 with a 10 ns step limit and two of its 25 long runs stopped with a timestep too small; the CI run of commit f292f66 (decks at reltol = 1e-3 alone after the start-up) was green in 35.1 minutes, with its CPU time not recorded. The cuts since the first cut are the 10 MHz rows without mismatch samples, the map deck ended 204 periods after 2.4 us, the clock-stop deck stopped ten periods after RUN rises, a phase split without contention, keepers with the clocked device next to the stored node, and reltol = 1e-3, trtol = 10 and vntol = 1e-6 after the start-up of the long decks with the 2 ns step limit kept (design notes, Keeper stacks and the last options of the long runs).
 
 Each bench's time limit in signoff/ulumap.toml is at least twice its longest run in that CI run, with one minute as the floor.
 
