@@ -6,7 +6,7 @@ CROSSING_JOBS ?= 6
 SWEEP_JOBS ?= 2
 PYTHON_EXE ?= python3
 
-.PHONY: all map layout figures check test signoff crossings sweep10 clean
+.PHONY: all map layout datasheet cutoffs health flow check test signoff crossings sweep10 clean
 
 all: map
 
@@ -18,14 +18,32 @@ map: layout
 layout:
 	$(PYTHON_EXE) layout/ulumap_core.py build/gds/ulumap_core.gds
 
-# the committed figures, from the map and model run folders named by MAP_RUN and MODEL_RUN
-figures: layout
-	@test -n "$(MAP_RUN)" -a -n "$(MODEL_RUN)" || { echo 'error: name the runs, for example make figures MAP_RUN=build/signoff/ulumap/spec/map/tt MODEL_RUN=build/signoff/ulumap/spec/model/tt' >&2; exit 1; }
-	@test -f "$(MAP_RUN)/samples.txt" || { echo 'error: the map run folder $(MAP_RUN) holds no samples.txt' >&2; exit 1; }
-	@test -f "$(MODEL_RUN)/model.json" || { echo 'error: the model run folder $(MODEL_RUN) holds no model.json' >&2; exit 1; }
-	python3 -m ulumap.plots returnmap $(MAP_RUN)/samples.txt doc/figures/return_map.png
-	python3 -m ulumap.plots modelmap $(MODEL_RUN)/model.json doc/figures/model_return_map.png
+# the datasheet and its figures, from the build/signoff folder of a sign-off run named by RESULTS and RUN
+RESULTS_SPEC = $(RESULTS)/ulumap/spec
+datasheet: layout
+	@test -n "$(RESULTS)" -a -n "$(RUN)" || { echo 'error: name the run, for example make datasheet RESULTS=build/signoff RUN="the clean-clone .ci/run of commit 0123abc"' >&2; exit 1; }
+	@for file in map/tt/samples.txt model/tt/model.json values.csv; do \
+	  test -f "$(RESULTS_SPEC)/$$file" || { echo "error: $(RESULTS_SPEC)/$$file is missing" >&2; exit 1; }; done
+	python3 -m ulumap.plots returnmap $(RESULTS_SPEC)/map/tt/samples.txt doc/figures/return_map.png
+	python3 -m ulumap.plots modelmap $(RESULTS_SPEC)/model/tt/model.json doc/figures/model_return_map.png
+	python3 -m ulumap.plots gain $(sort $(wildcard $(RESULTS_SPEC)/follower_dc/*)) doc/figures/follower_gain.png
+	python3 -m ulumap.plots step $(addprefix $(RESULTS_SPEC)/follower_step/,$(CORNERS)) doc/figures/follower_step.png
+	python3 -m ulumap.plots margin $(addprefix $(RESULTS_SPEC)/follower_ac/,$(CORNERS)) doc/figures/phase_margin.png
+	python3 -m ulumap.plots entropy $(RESULTS_SPEC)/values.csv $(RESULTS_SPEC)/model doc/figures/entropy.png
 	$(PYTHON_EXE) layout/plot_layout.py build/gds/ulumap_core.gds doc/figures/ulumap_core_layout.png
+	python3 -m ulumap.datasheet $(RESULTS) --run "$(RUN)"
+
+# the monitor's cutoffs and model stream, from the model runs of a sign-off run
+cutoffs:
+	@test -n "$(RESULTS)" -a -n "$(RUN)" || { echo 'error: name the run, for example make cutoffs RESULTS=build/signoff RUN="the clean-clone .ci/run of commit 0123abc"' >&2; exit 1; }
+	python3 -m ulumap.healthgen $(RESULTS)/ulumap/spec/model --run "$(RUN)"
+
+# the monitor's testbench and its flow, as the sign-off runs them
+health:
+	sh tests/health/run
+
+flow:
+	python3 flow/run
 
 test:
 	python3 -m pytest -q tests

@@ -16,7 +16,7 @@ vclkrun clkrun 0 pulse(0 {vdd} 0.1u 2n 2n {thigh} {tperiod})
 bclk clks 0 v = (time > {tstop} && time < {trestart}) ? {vdd} : v(clkrun)
 rclk clks clk 1k
 
-xchip vdd vddd 0 en clk h vg hd stb rund vf ulumap
+xchip vdd vddd 0 en clk h vg hd stb rund vf end ulumap
 
 * leak on f during the stop only, far above the junction leakage so that 4 us show what a long stop does
 vleakgate leakgate 0 pwl(0 0 {tstop} 0 {tstop + 2n} {vdd} {trestart} {vdd} {trestart + 2n} 0)
@@ -29,6 +29,7 @@ xch h 0 cparasitic c=20f
 xchd hd 0 cparasitic c=10f
 xcstb stb 0 cparasitic c=10f
 xcrund rund 0 cparasitic c=10f
+xcend end 0 cparasitic c=10f
 
 .tran 0.5n {trestart + 0.6u + 202*200n} 0 2n
 

@@ -29,6 +29,7 @@ xcin vg 0 cparasitic c=5f ; comparator input
 
 .control
 run
+write follower_dc.raw v(vf) v(vg)
 let vdd_high = v(vdd)[0] - 0.5
 let gain = deriv(v(vg)) / deriv(v(vf))
 meas dc gain_min min gain from=0.5 to=$&vdd_high

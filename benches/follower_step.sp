@@ -33,6 +33,7 @@ xcin vg 0 cparasitic c=5f
 .control
 save vg vf vdd
 run
+write follower_step.raw v(vf) v(vg)
 meas tran final1 avg v(vg) from=1.8u to=1.99u
 meas tran final2 avg v(vg) from=2.8u to=2.99u
 meas tran final3 avg v(vg) from=4.8u to=4.99u

@@ -17,7 +17,7 @@ ren ens en 1k
 vclk clks 0 pulse(0 {vdd} 0.1u 2n 2n {thigh} {tperiod})
 rclk clks clk 1k
 
-xchip vdd vddd 0 en clk h vg hd stb rund vf ulumap
+xchip vdd vddd 0 en clk h vg hd stb rund vf end ulumap
 
 * pin loads
 xcvg1 vg 0 cap_cmim w=5.77u l=5.77u ; 50 fF
@@ -26,6 +26,7 @@ xch h 0 cparasitic c=20f
 xchd hd 0 cparasitic c=10f
 xcstb stb 0 cparasitic c=10f
 xcrund rund 0 cparasitic c=10f
+xcend end 0 cparasitic c=10f
 
 .tran 0.5n {tstop} 0 2n
 

@@ -1,7 +1,7 @@
 * ulumap top level
-.subckt ulumap VDD VDDD VSS EN CLK H VG HD STB RUND VF
+.subckt ulumap VDD VDDD VSS EN CLK H VG HD STB RUND VF END
 xbias VDD VSS EN ibn ibp ibc rdy ulumap_bias
-xclock VDD VSS VDDD ibc CLK EN rdy ph1 ph1b ph2 ph2b run runb STB RUND ulumap_clockgen
+xclock VDD VSS VDDD ibc CLK EN rdy ph1 ph1b ph2 ph2b run runb STB RUND END ulumap_clockgen
 xcore VDD VSS ibn ibp ph1 ph1b ph2 ph2b run runb H VF VG VG ulumap_core
 xcomparator VDD VSS VDDD VG ph2 ph2b runb H HD ulumap_comparator
 

@@ -114,6 +114,21 @@ Plate b driver
 Non-overlap gap too short
    A 21 kOhm rppd with 96 fF gave a 2.66 ns gap at tt. The delay is now 26 kOhm with 150 fF, which gives 3.2 to 5.7 ns over the corners.
 
+END released before VDDD reaches 90 % on a slow ramp
+   END is held low by a detector that compares VDDD with a 1:4 copy of IBC (trip at 833 to 917 mV over the corners) and a ramp of about 1 us after it. On the 0.5 us VDDD ramp END stays low for 0.86 to 1.12 us after VDDD reaches 90 %, but on the 100 us ramp it rises 1.40 to 1.57 us after the trip, 17.3 us before VDDD reaches 90 % at tt (end_power_on with `signoff sim` at each corner on the work tree before the first commit of END). No trip level mends this with a delay of about 1 us, because the detector can't know the final level. 90 % of 1.2 V is 1.08 V, the lowest valid VDDD, and 90 % of 1.32 V lies above it, so a trip above 90 % of every final level would hold END low for ever on a part at 1.08 V. The row end_power_on_slow_ramp stays in signoff/pending with its figure, and end_power_on_slow_trip holds the hold after the trip to at least 0.5 us.
+
+Health monitor and its flow
+---------------------------
+
+Counter named after a keyword
+   The first RTL named the proportion counter matches, which is a SystemVerilog keyword, and Icarus stopped with a syntax error at its declaration. The counter is now match_count.
+
+Two revisions of the standard-cell Liberty
+   The platform of the stock flow carries copies of the slow and fast Liberty that are an older revision than the PDK's (footprint names and pin capacitances differ). The flow now reads the PDK's files for synthesis and both corners, so that the timing that the flow repairs is the timing of the PDK's views.
+
+Drivers without parasitics
+   The per-corner timing script stops when a driver has no parasitics, and the SPEF of the routed block left four unannotated: the dummy loads that the clock tree builder adds for balance (clkload0 to clkload3), whose outputs drive no net. The check now passes only drivers with no load pins, counting a port as a load.
+
 Benches
 -------
 

@@ -56,7 +56,7 @@ The plan was read by reviewers who had no part in it, working cases by hand alge
      - The preset gives the same first bits after every enable, and a monitor counting through the preset sees about 27 zeros and latches a false alarm.
      - degrades margin
      - STB does not tick while RUN is low, the monitor is held in reset by RUND, and READY waits for a 1024-bit start-up test.
-     - health monitor start-up case (not built yet, listed as pending)
+     - health_tb, case with the preset and then the model's stream (no ALARM, READY with the 1024th bit)
    * - R10
      - 34 map runs, the model runs and about 50 short runs at 3 to 9 minutes a long run gave 30 to 126 minutes of CI.
      - degrades margin
@@ -81,12 +81,12 @@ A second reading of the plan, again without simulation, found two cases in the r
      - The host stops CLK after a block of bits and then reads ALARM. The clock-loss timer drops RUN about 2 us later, RUND resets the monitor and clears ALARM, and the host reads the same ALARM = 0 and READY = 0 as after a healthy block.
      - degrades margin
      - ALARM is cleared only while EN is low, through a VDDD copy of EN. RUND resets only the tests and READY. The health bench gets the stop sequence.
-     - health monitor bench (not built yet, listed as pending)
+     - health_tb, clock-stop case, and the planted fault that clears ALARM with rst_n
    * - S2
      - RUN rises just after a falling CLK edge, which also ends phase 1, so RUND is released a few gate delays before the first rising edge of STB. Routed flip-flops can then see the edge during recovery, and a one-hot start-up state can lose its bit.
      - degrades margin
      - Reset is asserted asynchronously and released through two flip-flops clocked by STB, and the flow constrains recovery and removal from RUND to STB.
-     - health monitor reset test and flow (not built yet, listed as pending)
+     - health_tb, case with the release on the first STB edge; health_reset; recovery and removal of rst_n and en in health_flow (health_setup, health_hold)
 
 Third reading
 -------------
@@ -115,8 +115,8 @@ The plan for the drawn core, the model and the monitor was read against the netl
    * - R13
      - The host ties EN high, or raises VDD and EN before VDDD. END is high as soon as VDDD is up and never falls, and RUND resets only the tests and READY, so ALARM powers up unknown. At 1, READY never rises until EN is toggled. Every bench raises EN after both supplies, so none meets the case.
      - degrades margin
-     - The clock generator holds END low until VDDD has been valid for about 1 us, through an RC delay and an inverter on VDDD. EN stays the only clear of ALARM. The health bench and the reset test start with en low at power-up, and a short transistor bench raises EN before VDDD.
-     - end_power_on, health monitor bench and reset test (not built yet, listed as pending)
+     - The clock generator holds END low until VDDD has been valid for about 1 us, through an RC delay and an inverter on VDDD (replaced by the level detector of R18). EN stays the only clear of ALARM. The health bench and the reset test start with en low at power-up, and a short transistor bench raises EN before VDDD.
+     - end_power_on rows, health_tb case with en high after its power-up pulse, health_reset
    * - R14
      - A map run took 13 to 16 minutes on one thread and the first cut's clean-clone CI about 80 minutes on 8 cores. The model bench and its planted fault add about 52 core-minutes, extraction adds to every run through the core, and even one mismatch sample a corner leaves 240 to 300 core-minutes of long runs.
      - degrades margin
@@ -147,3 +147,18 @@ A fourth reading took the plan for the model, the monitor and CI after the core 
      - degrades margin
      - Every new bench is costed in map-run equivalents (the CPU time of a CI run over the CPU time of that run's own tt map run at 5 MHz) before it enters CI, and it is placed beside the last wave of long runs. The CPU budget stays pending after its three recorded attempts until the specification is built. It is then attacked at its cause, the time points of the clock generator at the clock edges, and not by dropping a corner or a sample.
      - CI record in the README (wall time, CPU-minutes and map-run equivalents), ci_cpu_minutes in signoff/pending
+   * - R16
+     - RUND is two VDDD inverters fed from the run node of the clock generator. When VDDD rises after RUN is already high, RUND rises with VDDD and the monitor's rst_n is never low. END low at power-up clears ALARM alone, so the repetition and proportion counters, the start-up counter and READY power up unknown (X in Icarus, and on silicon a start-up counter near 1023 that raises READY after a few bits).
+     - blocks health_reset
+     - The tests, their counters and READY are reset while rst_n is low or en is low. ALARM is still cleared by en alone, so a clock stop keeps it.
+     - health_reset, and the health bench's case with rst_n high and en low from power-up
+   * - R18
+     - An RC delay on VDDD calls VDDD valid once it exceeds about 2 S tau on a ramp of slope S. That is fine on the benches' 0.5 us ramp, but on a 10 us ramp END is released at 0.24 V, before the VDDD gates and flip-flops work at about 0.6 V. A ramp slower than about 4 us gives no clear pulse at all, so ALARM can power up set and, with EN tied high, READY never rises.
+     - degrades margin
+     - END is held low on VDDD's level. A detector in the VDD domain compares VDDD with the bias reference, and the 1 us delay starts only after it.
+     - end_power_on_fast_ramp and end_power_on_slow_ramp (0.5 us and 100 us VDDD ramps) at every corner, and the case with VDDD before VDD
+   * - R19
+     - A test sets ALARM and READY falls. CLK stalls for 3 us, the timer drops RUND, which resets the tests and READY while ALARM is held. After the restart 1024 healthy bits pass the start-up test, and a READY that only asks whether the start-up tests failed rises with ALARM still set, so a host that takes bits after READY takes them from a part that has alarmed.
+     - degrades margin
+     - READY is the start-up pass and not ALARM, so a held ALARM keeps READY low until en low clears both.
+     - the health bench's clock-stop case, which checks READY as well as ALARM, and the planted fault that clears ALARM with rst_n

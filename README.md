@@ -14,24 +14,25 @@ The circuit is first described in "A Truly Random Source Circuit Based on Chaoti
  EN ─────┬───────────────────────┐
          v                       v
    ulumap_bias ──IBC,RDY──> ulumap_clockgen <── CLK
-     │ IBN, IBP               │ PH1, PH2 and complements, RUN, RUNB     STB, RUND (VDDD)
-     v                        v
-   ulumap_core: ulumap_follower + ulumap_switchcap (C1..C4, gates)  ──> VG
-     ^ HB                                       │ G
-     │                                          v
-     └────────────── H ─────────────── ulumap_comparator ──> HD (VDDD)
+     │ IBN, IBP               │ PH1, PH2 and complements, RUN, RUNB     STB, RUND, END (VDDD)
+     v                        v                                            │
+   ulumap_core: ulumap_follower + ulumap_switchcap (C1..C4, gates)  ──> VG v
+     ^ HB                                       │ G                  ulumap_health ──> ALARM, READY
+     │                                          v                          ^
+     └────────────── H ─────────────── ulumap_comparator ──> HD (VDDD) ────┘
 ```
 
 | Cell | Function |
 |---|---|
 | ulumap_bias | beta multiplier with a start-up kick and a second branch that flattens temperature, 10 uA IBN and IBP, 1 uA IBC, RDY |
-| ulumap_clockgen | input buffer, RUN synchroniser on the falling CLK edge, clock-loss timer, non-overlapping phases, VDDD copies STB and RUND |
+| ulumap_clockgen | input buffer, RUN synchroniser on the falling CLK edge, clock-loss timer, non-overlapping phases, VDDD copies STB and RUND, VDDD level detector and delay for END |
 | ulumap_comparator | long-channel threshold inverter, latch transparent in phase 2 and reset in the preset, slow plate b driver, HD on VDDD |
 | ulumap_follower | complementary input pairs, folded cascode with degenerated loads, Monticelli class-AB output, cascoded Miller compensation, preset clamp, 1:20 gain divider |
 | ulumap_switchcap | C1 to C4 as ten 133 fF units, transmission gates of both phases, preset of node f, guard of f driven from g |
 | ulumap_core | follower and switch network, the drawn block |
+| ulumap_health | repetition-count and adaptive-proportion tests with a 1024-bit start-up test, sticky ALARM and READY, in SystemVerilog (rtl/ulumap_health.sv) on the kit's sg13g2 standard cells at VDDD |
 
-The top level, cells/ulumap.sp, joins the blocks and is included by the testbenches. It brings node f out as VF for the benches.
+The top level, cells/ulumap.sp, joins the analog blocks and is included by the testbenches. It brings node f out as VF for the benches. The health monitor is logic, synthesised on its own, and takes HD, STB, RUND and END.
 
 ## Pins
 
@@ -47,8 +48,11 @@ The top level, cells/ulumap.sp, joins the blocks and is included by the testbenc
 | HD | output | VDDD CMOS | the latched bit for the health monitor |
 | STB | output | VDDD CMOS | rises when phase 1 ends. It does not toggle while RUN is low |
 | RUND | output | VDDD CMOS | RUN in the core domain, low during the preset |
+| END | output | VDDD CMOS | VDDD copy of EN, held low until VDDD has been valid for about 1 us |
+| ALARM | output | VDDD CMOS | from ulumap_health: a health test has failed. Sticky, cleared only while EN is low |
+| READY | output | VDDD CMOS | from ulumap_health: the start-up test has passed and ALARM is low |
 
-CLK high gives phase 1, in which the follower charges C1, C2 and the plates of C3 to the state and the latched bit drives plate b of C2. CLK low gives phase 2, in which the charge is redistributed onto C4 and the follower tracks the new state while the latch is transparent. The phases do not overlap by 3 to 6 ns. While RUN is low, phase 1 is held, the follower output is clamped to VSS, the latch is reset and node f is pulled to VDD. The first phase 2 after the preset redistributes that charge, but the first state that it makes is not VDD/2. It is measured at 2.09 to 2.11 V (0.633 to 0.639 VDD) at tt, 1.85 to 1.87 V (0.617 to 0.625 VDD) at ss_cold and ss_hot and 2.34 to 2.36 V (0.651 to 0.656 VDD) at ff_cold, over the map runs of the sign-off (extracted core, the clean-clone .ci/run of commit 133f6c4). RUN rises on a falling CLK edge once EN and RDY are high, and falls when EN falls or when CLK stops at one level for about 2 us. The health monitor that will take HD, STB and RUND and give ALARM and READY is not built yet, and the first bits after every preset are predictable, so no bit is for use until that monitor has passed its start-up test.
+CLK high gives phase 1, in which the follower charges C1, C2 and the plates of C3 to the state and the latched bit drives plate b of C2. CLK low gives phase 2, in which the charge is redistributed onto C4 and the follower tracks the new state while the latch is transparent. The phases do not overlap by 3 to 6 ns. While RUN is low, phase 1 is held, the follower output is clamped to VSS, the latch is reset and node f is pulled to VDD. The first phase 2 after the preset redistributes that charge, but the first state that it makes is not VDD/2. It is measured at 2.09 to 2.11 V (0.633 to 0.639 VDD) at tt, 1.85 to 1.87 V (0.617 to 0.625 VDD) at ss_cold and ss_hot and 2.34 to 2.36 V (0.651 to 0.656 VDD) at ff_cold, over the map runs of the sign-off (extracted core, the clean-clone .ci/run of commit 133f6c4). RUN rises on a falling CLK edge once EN and RDY are high, and falls when EN falls or when CLK stops at one level for about 2 us. The first bits after every preset are predictable, so no bit is for use until READY is high.
 
 ## Drawn core
 
