@@ -126,6 +126,9 @@ Counter named after a keyword
 Two revisions of the standard-cell Liberty
    The platform of the stock flow carries copies of the slow and fast Liberty that are an older revision than the PDK's (footprint names and pin capacitances differ). The flow now reads the PDK's files for synthesis and both corners, so that the timing that the flow repairs is the timing of the PDK's views.
 
+HD's setup moves with the orbit
+   The first constraints took HD's input delay from the smallest hd_setup at 10 MHz in the clean-clone CI run of commit 5c3c91d (71.38 ns). In the run of commit d491445 the same figure was 44.52 ns at tt, because HD settles late only when the state passes close to V1 and the comparator decides slowly, which depends on the orbit of each run. The input delay now takes the bound, one phase 1 of 43 ns at 10 MHz and 45 % duty, since HD can't settle later than the latch closing at the start of phase 1. The flow still closes with it (4.75 ns of setup and 0.116 ns of hold slack, `signoff sim` of health_flow on the final tree).
+
 Drivers without parasitics
    The per-corner timing script stops when a driver has no parasitics, and the SPEF of the routed block left four unannotated: the dummy loads that the clock tree builder adds for balance (clkload0 to clkload3), whose outputs drive no net. The check now passes only drivers with no load pins, counting a port as a load.
 

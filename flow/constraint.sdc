@@ -20,11 +20,14 @@ set_timing_derate -late -cell_delay 1.05
 set_timing_derate -late -net_delay 1.05
 
 # hd window
-# The map bench (whole circuit on transistors, clean-clone CI run of commit 5c3c91d) gives
-# hd_setup of at least 71.38 ns at 10 MHz and hd_hold of at least 4.31 ns (at 5 MHz, 5.39 ns
-# at 10 MHz) over all corners and samples. Both are measured against STB at the monitor's
-# pins, so the delays refer to the clock at the port and the tree's latency counts against them.
-set_input_delay -clock clk -max [expr {$clk_period - 71.38}] [get_ports bit_in]
+# HD settles while the latch is transparent in phase 2 and holds through phase 1, so in the worst
+# case it settles as phase 1 starts and is stable for one phase 1 (43 ns at 10 MHz and 45 % duty)
+# before STB rises. The map bench's smallest hd_setup at 10 MHz moves with the orbit (71.38 ns in
+# the clean-clone CI run of commit 5c3c91d, 44.52 ns in that of commit d491445), so the bound is
+# used. Its smallest hd_hold is 4.31 ns (5c3c91d, at 5 MHz). Both are measured against STB at the
+# monitor's pins, so the delays refer to the clock at the port.
+set phase1 43
+set_input_delay -clock clk -max [expr {$clk_period - $phase1}] [get_ports bit_in]
 set_input_delay -clock clk -min 4.31 [get_ports bit_in]
 
 # rst_n and en release

@@ -63,3 +63,9 @@ def test_cutoffs_from_the_package(tmp_path):
     path.write_text("package p;\n  parameter int Window = 1024;\nendpackage\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.cutoffs(path)
+
+
+def test_cutoff_text_says_whether_the_run_agrees():
+    limits = {"Window": 1024, "RepetitionCutoff": 55, "ProportionCutoff": 853}
+    assert "the same cutoffs" in datasheet.cutoff_text(limits, 0.3744, "run A")
+    assert "differ" in datasheet.cutoff_text(limits, 0.45, "run A")

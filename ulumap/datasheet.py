@@ -138,6 +138,25 @@ def cutoffs(path):
     return {name: int(found[name]) for name in needed}
 
 
+def package_run(path):
+    found = re.search(r"^// from the model bench of (.+): min-entropy", pathlib.Path(path).read_text(), re.MULTILINE)
+    if not found:
+        raise DatasheetError(f"{path} does not name the run that it was written from")
+    return found.group(1)
+
+
+def cutoff_text(limits, lowest_entropy, package_source):
+    from . import healthgen
+
+    repetition = healthgen.repetition_cutoff(lowest_entropy)
+    proportion = healthgen.proportion_cutoff(lowest_entropy, limits["Window"])
+    text = f"The package was written from the model runs of {package_source}. "
+    if (repetition, proportion) == (limits["RepetitionCutoff"], limits["ProportionCutoff"]):
+        return text + "The lowest min-entropy of the run of this datasheet gives the same cutoffs."
+    return text + (f"The lowest min-entropy of the run of this datasheet gives {repetition} and {proportion}, "
+                   "which differ from the package's.")
+
+
 def model_entropies(folder):
     entropies = {}
     for corner in CORNERS:
@@ -191,6 +210,8 @@ def fields(results, run, root=ROOT):
             ["| Corner | H(8) - H(7) | Min-entropy |", "|---|---|---|"]
             + [f"| {corner} | {first('entropy', corner)} | {entropies[corner]:.3f} |" for corner in CORNERS]),
         "lowest_entropy": f"{entropies[lowest]:.3f}",
+        "cutoff_source": cutoff_text(limits, entropies[lowest],
+                                     package_run(root / "rtl" / "ulumap_health_cutoffs.sv")),
         "lowest_corner": lowest,
         "supply_current": first("supply_current"),
         "map_b": spread("map_b"),

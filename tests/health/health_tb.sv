@@ -190,6 +190,19 @@ module health_tb;
     end
   endtask
 
+  // a stream that passes both tests: no alarm, READY with the 1024th bit and kept
+  task automatic expect_healthy(input string name);
+    int failure;
+    bit by_proportion;
+
+    rule_failure(failure, by_proportion);
+    if (failure != 0) miss($sformatf("%s: the stream fails the rules at bit %0d", name, failure));
+    expect_edge({name, ": alarm rise"}, alarm_rise, 0);
+    expect_edge({name, ": ready rise"}, ready_rise, ReadyEdge);
+    expect_edge({name, ": ready fall"}, ready_fall, 0);
+    expect_known(name);
+  endtask
+
   // period 6, 853 or 854 ones in every window of 1024
   function automatic logic past_bit(input int index);
     return index % 6 != 5;
@@ -221,12 +234,7 @@ module health_tb;
     watch(Plain);
     release_edges(Plain);
     feed_model(Plain, 0, ModelBits);
-    rule_failure(failure, by_proportion);
-    if (failure != 0) miss($sformatf("case a: the model stream fails the rules at bit %0d", failure));
-    expect_edge("case a: alarm rise", alarm_rise, 0);
-    expect_edge("case a: ready rise", ready_rise, ReadyEdge);
-    expect_edge("case a: ready fall", ready_fall, 0);
-    expect_known("case a");
+    expect_healthy("case a");
 
     // b: stuck bits after a healthy start
     for (int value = 0; value < 2; value++) begin
@@ -245,12 +253,7 @@ module health_tb;
     // c: bias just inside the proportion cutoff, from the start-up window on
     clear_by_enable(Plain, "case c inside");
     for (int i = 0; i < 5 * Window; i++) feed(Plain, inside_bit(i + 300));
-    rule_failure(failure, by_proportion);
-    if (failure != 0) miss($sformatf("case c inside: the stream fails the rules at bit %0d", failure));
-    expect_edge("case c inside: alarm rise", alarm_rise, 0);
-    expect_edge("case c inside: ready rise", ready_rise, ReadyEdge);
-    expect_edge("case c inside: ready fall", ready_fall, 0);
-    expect_known("case c inside");
+    expect_healthy("case c inside");
 
     // c: bias past the proportion cutoff
     // The pattern starts so that the first whole window has the zero as its reference, and the

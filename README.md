@@ -58,7 +58,7 @@ CLK high gives phase 1, in which the follower charges C1, C2 and the plates of C
 
 ulumap_core, the follower with the switch network and its capacitors, is drawn by layout/ulumap_core.py, a klayout.db script that places the kit's PCells one at a time and writes build/gds/ulumap_core.gds (`make layout`). The capacitor array is a 5 by 7 array of 133 fF units with a ring of dummies, in which C1, C2, C3 and C4 each have their centroid at the centre and C4 is the centre unit. The switches stand in a column east of the array, and node f runs straight to the follower's input under a shield tied to g. The follower is drawn in two parts: the input pairs (common centroid, split into halves, dummies at the ends) and the folded cascode with its degeneration on the west, and the bias, the class-AB stacks and control, the output stage, the Miller capacitors and the 21-unit rhigh divider (top unit in the middle) on the east. The sign-off configuration signoff/ulumap_core.toml runs the kit's DRC, LVS and capacitance extraction on it and judges core_follower_pm on the extracted netlist, and signoff/ulumap.toml simulates every bench through the core on that extracted netlist.
 
-Its figures below come from the extraction in the clean-clone `.ci/run` of commit 5c3c91d.
+Its figures below come from the extraction in the clean-clone `.ci/run` of commit d491445.
 
 | Figure | Value |
 |---|---|
@@ -74,31 +74,52 @@ The behavioural model (ulumap/model.py, described in the Model document) iterate
 
     x[n+1] = k_f x[n] + k_g G(x[n]) - a VDD h[n] + c + q(x[n]) / C_f + e[n],   h[n] = (G(x[n]) > V1)
 
-with every parameter taken from block runs at the same corner: clocked steps of the extracted core from ideal phase sources with the follower loop closed at its ports (k_f, k_g, a, c, with injection and feedthrough), the follower's DC transfer through the core (G), the capacitance on node f over the state range (C_f and q), the comparator's DC sweep (V1) and .noise in each phase (e, an estimate). The model bench, `python3 -m ulumap.modelbench`, fits 200 model iterations as the map bench fits the transistors and compares both branch slopes with a 60-iteration whole-circuit map run from the same preset. The figures below come from the clean-clone `.ci/run` of commit 5c3c91d. The transistor slopes are those of that whole circuit (extracted core, schematic bias, clock generator and comparator), and the entropy figures come from 1,000,000 model bits.
+with every parameter taken from block runs at the same corner: clocked steps of the extracted core from ideal phase sources with the follower loop closed at its ports (k_f, k_g, a, c, with injection and feedthrough), the follower's DC transfer through the core (G), the capacitance on node f over the state range (C_f and q), the comparator's DC sweep (V1) and .noise in each phase (e, an estimate). The model bench, `python3 -m ulumap.modelbench`, fits 200 model iterations as the map bench fits the transistors and compares both branch slopes with a 60-iteration whole-circuit map run from the same preset. The figures below come from the clean-clone `.ci/run` of commit d491445. The transistor slopes are those of that whole circuit (extracted core, schematic bias, clock generator and comparator), and the entropy figures come from 1,000,000 model bits.
 
 | Corner | Model branches | Transistor branches | model.b_error | C_f (capacitance on f over the range) | H(8) - H(7) | Min-entropy (Markov) | Noise estimate |
 |---|---|---|---|---|---|---|---|
-| tt | 1.4771, 1.4562 | 1.4764, 1.4662 | 0.0100 | 157.4 fF (152.8 to 170.5) | 0.564 | 0.382 | 711 uV |
-| ss_cold | 1.4756, 1.4639 | 1.4751, 1.4782 | 0.0143 | 173.0 fF (166.5 to 184.0) | 0.560 | 0.375 | 628 uV |
-| ss_hot | 1.4724, 1.4655 | 1.4741, 1.4741 | 0.0086 | 173.0 fF (167.1 to 183.7) | 0.567 | 0.395 | 742 uV |
-| ff_cold | 1.4728, 1.4543 | 1.4709, 1.4625 | 0.0082 | 142.2 fF (139.0 to 157.9) | 0.565 | 0.422 | 677 uV |
+| tt | 1.4736, 1.4570 | 1.4712, 1.4726 | 0.0156 | 157.4 fF (152.8 to 170.5) | 0.564 | 0.382 | 711 uV |
+| ss_cold | 1.4782, 1.4618 | 1.4746, 1.4799 | 0.0181 | 173.0 fF (166.5 to 184.0) | 0.560 | 0.374 | 628 uV |
+| ss_hot | 1.4729, 1.4650 | 1.4739, 1.4743 | 0.0092 | 173.0 fF (167.1 to 183.7) | 0.567 | 0.396 | 742 uV |
+| ff_cold | 1.4738, 1.4547 | 1.4691, 1.4647 | 0.0100 | 142.2 fF (139.0 to 157.9) | 0.566 | 0.421 | 677 uV |
+
+The block runs gave the same parameters as in the run of commit 5c3c91d (model_b 0.0082 to 0.0143 there). The difference is in the 60-iteration transistor runs, whose orbits moved with the END detector that the clock generator gained in between, and with them the first state of the model and the high branch of the transistor fit (by up to 0.006 at tt). The margin of model_b is 0.0019 at ss_cold in this run.
 
 ![Return map of the model at tt](doc/figures/model_return_map.png)
 
-The picture above holds 1,000,000 iterations of the model at tt, drawn from the model.json of that CI run's tt model run with python3 -m ulumap.plots modelmap (`make figures`). The planted fault tests/faults/phase2_overlap.patch lets phase 2 start before phase 1 ends, which only the transistor run sees, and model_b caught it at every corner (b_error 0.023 to 0.074) in that CI run.
+The picture above holds 1,000,000 iterations of the model at tt, drawn from the model.json of that CI run's tt model run with python3 -m ulumap.plots modelmap (`make datasheet`). The planted fault tests/faults/phase2_overlap.patch lets phase 2 start before phase 1 ends, which only the transistor run sees, and model_b caught it at every corner (b_error 0.027 to 0.079) in that CI run.
+
+## Health monitor
+
+ulumap_health (rtl/ulumap_health.sv) takes a bit from HD on every rising edge of STB and runs the repetition-count test and the adaptive-proportion test of NIST SP 800-90B, section 4.4, with a window of 1024 bits. Its reset comes from RUND and END. Either low resets the tests, their counters and READY at once, and the release passes two flip-flops clocked by STB, so the first STB edge after RUN rises never meets a register leaving reset. ALARM is set by either test and cleared only while END is low, never by RUND, so a clock stop keeps it for the host to read. READY rises with the 1024th bit after each release if neither test has failed, and it is the start-up pass and not ALARM, so it stays low after a clock stop while ALARM is held.
+
+| Port | Chip signal | Direction | Function |
+|---|---|---|---|
+| clk | STB | input | bit strobe, 5 or 10 MHz |
+| rst_n | RUND | input | low resets the tests and READY |
+| en | END | input | low resets the tests and READY and clears ALARM |
+| bit_in | HD | input | raw bit |
+| alarm | ALARM | output | sticky failure of either test |
+| ready | READY | output | start-up test passed and ALARM low |
+
+The cutoffs are set for a false-alarm rate of 2^-20 at the lowest min-entropy that the model bench gave over the corners in the clean-clone `.ci/run` of commit 5c3c91d, 0.375 bits per bit at ss_cold, which gives 55 for the repetition count and 853 of 1024 for the adaptive proportion. The run of commit d491445 gives 0.374 at ss_cold and the same cutoffs. `make cutoffs` writes them into rtl/ulumap_health_cutoffs.sv with ulumap/healthgen.py, together with 20 windows of the model's bit stream at that corner (tests/cases/health_model_bits.txt).
+
+The testbench tests/health/health_tb.sv (Icarus, run by tests/health/run as the command bench health_tb) feeds the model's stream after a preset and checks that no test fails and that READY rises with the 1024th bit. It then checks stuck-at-0 and stuck-at-1 streams (ALARM on the 55th equal bit), a stream biased past the proportion cutoff (ALARM within two windows) and one just inside it (no alarm), the clock-stop sequence (ALARM held through RUND low and 1024 healthy bits, READY low until END clears both), a release on the same edge as the first STB edge, END high after its power-up pulse, and RUND high with END low from power-up. Every X or Z on ALARM or READY after the first reset counts in health_tb.reset_unknowns. The planted fault tests/faults/alarm_cleared_by_reset.patch resets the release of the alarm clear from RUND as well as END, and the clock-stop case catches it.
+
+flow/run takes the monitor through the kit's stock OpenROAD flow for ihp-sg13g2 at 10 MHz, with the slow and fast Liberty corners and a 5 % derate, and times the routed block at each corner on its own. HD's input delay is one phase 1 (43 ns at 10 MHz and 45 % duty), the bound of the map bench's hd_setup figures, with the smallest hd_hold figure as its minimum, and the recovery and removal of RUND and END at the release flip-flops are timed.
 
 ## Results
 
-The figures below come from the clean-clone `.ci/run` of commit 5c3c91d (`signoff run` on signoff/ulumap.toml and signoff/ulumap_core.toml). The transistor figures are the same as in the run of commit 133f6c4, since no circuit or bench that they come from has changed. Every bench that passes through ulumap_core simulates its extracted layout (capacitance only), and the bias, clock generator and comparator are simulated from their schematics with estimated wire loads. The sign-off's own table labels every row of this configuration as a schematic result, which is not what was simulated, so the last column here says what was. The health monitor is not built yet. The worst value over the corners and samples is given, with where it occurs.
+The figures below come from the clean-clone `.ci/run` of commit d491445 (`signoff run` on signoff/ulumap.toml and signoff/ulumap_core.toml). Every bench that passes through ulumap_core simulates its extracted layout (capacitance only), and the bias, clock generator and comparator are simulated from their schematics with estimated wire loads. The sign-off's own table labels every row of this configuration as a schematic result, which is not what was simulated, so the last column here says what was. The worst value over the corners and samples is given, with where it occurs. The datasheet (doc/datasheet.md) gives every row at every corner from the same run.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| map_b_typ (fitted slope, tt) | 1.40 to 1.60 | 1.465 (branches 1.477 and 1.465, a = 0.439) | tt | extracted |
+| map_b_typ (fitted slope, tt) | 1.40 to 1.60 | 1.467 (branches 1.476 and 1.467) | tt | extracted |
 | map_residual_typ | at most 10 mV | 1.70 mV | tt | extracted |
-| map_b (every corner, four mismatch samples) | 1.40 to 1.60 | 1.460 to 1.474 | ff_cold sample 1, ss_hot sample 4 | extracted |
-| map_residual | at most 10 mV | 3.25 mV | ss_cold sample 1 | extracted |
-| map_vg_low | at least 0.5 V | 0.756 V | ss_cold sample 3 | extracted |
-| map_vg_high (VDD less the highest state) | at least 0.5 V | 0.903 V | ss_hot sample 4 | extracted |
+| map_b (every corner, four mismatch samples) | 1.40 to 1.60 | 1.462 to 1.482 | ff_cold sample 3, ss_cold sample 2 | extracted |
+| map_residual | at most 10 mV | 2.61 mV | ss_cold sample 3 | extracted |
+| map_vg_low | at least 0.5 V | 0.752 V | ss_cold sample 2 | extracted |
+| map_vg_high (VDD less the highest state) | at least 0.5 V | 0.893 V | ss_hot sample 1 | extracted |
 | supply_current | at most 470 uA | 352 uA | tt | extracted |
 | follower_gain (closed-loop gain, 0.5 V to VDD - 0.5 V) | at least 0.995 | 1.050 | every corner at 3.0 V, -40 and 125 C | extracted |
 | follower_pm (phase margin, phase 1 load) | at least 55 deg | 62.1 deg | ff_cold | extracted |
@@ -106,20 +127,31 @@ The figures below come from the clean-clone `.ci/run` of commit 5c3c91d (`signof
 | follower_settle (1.2 V step to 1 mV) | at most 80 ns | 39.3 ns | ss_hot | extracted |
 | follower_offset (sigma of 30 samples) | at most 3 mV | 2.06 mV | tt | extracted |
 | bias_startup | at most 5 us | 0.47 us | ss_cold | schematic |
+| model_b (larger branch difference, model against transistors) | at most 0.02 | 0.0181 | ss_cold | model from block runs of the extracted core, against the whole circuit with the extracted core |
+| health_bench (failures of the self-checking testbench) | 0 | 0 | Icarus | logic |
+| health_reset (unknown outputs after reset) | 0 | 0 | Icarus | logic |
+| health_route (violations after detailed routing) | 0 | 0 | OpenROAD flow | logic |
+| health_setup (worst setup slack, recovery included) | at least 0 ns | 4.75 ns | slow corner, recovery of END | logic |
+| health_hold (worst hold slack, removal included) | at least 0 ns | 0.122 ns | fast corner | logic |
 | map_longest_run (own row) | at most 2 | 2 | every corner and sample | extracted |
-| map_v1_margin (own row) | at least 0 mV | 66.8 mV | ss_hot sample 3 | extracted |
-| hd_setup, hd_hold (own rows) | at least 3 ns | 108.2 ns, 4.31 ns | ss_hot sample 4, ff_cold sample 1 | extracted |
+| map_v1_margin (own row) | at least 0 mV | 56.9 mV | ss_hot sample 2 | extracted |
+| hd_setup, hd_hold (own rows) | at least 3 ns | 89.0 ns, 5.17 ns | ss_hot sample 1, ff_cold sample 4 | extracted |
 | vc_excursion (own row) | at most 300 mV | 0 mV | every run | extracted |
 | clock_stop_restart (own row) | at most 2 | 2 | every corner | extracted |
+| end_power_on_fast_ramp (own row, END low after VDDD reaches 90 % of a 0.5 us ramp) | at least 0.5 us | 0.857 us | ff_cold | schematic |
+| end_power_on_slow_trip (own row, END low after the detector trips on a 100 us ramp) | at least 0.5 us | 1.40 us | ff_cold | schematic |
+| end_power_on_trip (own row, VDDD at the detector's trip) | 800 to 950 mV | 833 to 917 mV | ff_cold, ss_cold | schematic |
+| end_power_on_vddd_first (own row, END before EN with VDDD first) | at most 100 mV | 39.0 mV | ss_cold | schematic |
+| end_power_on_slow_ramp (own row, END low after VDDD reaches 90 % of a 100 us ramp) | at least 0.5 us | -25.5 to -3.6 us, missed | ff_cold, ss_cold | schematic |
 | follower_cin_variation (own row) | at most 5 fF | 19.2 fF, missed | ff_cold | extracted |
-| model_b (larger branch difference, model against transistors) | at most 0.02 | 0.0143 | ss_cold | model from block runs of the extracted core, against the whole circuit with the extracted core |
-| health_bench, health_reset, health_route, health_setup, health_hold |  | not built |  |  |
 | entropy (stretch, H(8) - H(7) of 1,000,000 bits) | at least 0.53 | 0.560 | ss_cold | model |
 | map_b_10mhz and map_b_typ_10mhz (stretch, four corners without mismatch) | 1.40 to 1.60 | 1.457 | ss_hot | extracted |
-| map_residual_10mhz (stretch) | at most 10 mV | 3.09 mV | ss_cold | extracted |
-| map_vg_low_10mhz, map_vg_high_10mhz (stretch) | at least 0.5 V | 0.762 V, 0.912 V | ss_cold, ss_hot | extracted |
+| map_residual_10mhz (stretch) | at most 10 mV | 3.11 mV | ss_cold | extracted |
+| map_vg_low_10mhz, map_vg_high_10mhz (stretch) | at least 0.5 V | 0.761 V, 0.939 V | ss_cold | extracted |
 
-The closed-loop gain is 1.05 by design, set by the divider that makes up part of the slope that the network parasitics take. On the extracted core the branch slopes sit at 1.46 to 1.48 and a at 0.43 to 0.44, because the wiring of nodes b to e is above the budgets of the architecture (design notes, Drawn core). V1 stays inside the window in which no three equal bits can follow, which the map post step computes from the fitted branches of each run: 0.460 to 0.481 VDD against windows of 0.438 to 0.508 VDD, at least 66.8 mV from the nearer edge. follower_cin_variation stays on the pending list after three recorded attempts.
+The closed-loop gain is 1.05 by design, set by the divider that makes up part of the slope that the network parasitics take. On the extracted core the branch slopes sit at 1.46 to 1.48 and a at 0.43 to 0.44, because the wiring of nodes b to e is above the budgets of the architecture (design notes, Drawn core). V1 stays inside the window in which no three equal bits can follow, which the map post step computes from the fitted branches of each run, at least 56.9 mV from the nearer edge. follower_cin_variation stays on the pending list after three recorded attempts. end_power_on_slow_ramp is missed by its design, because END on a slow VDDD ramp rises about 1.4 us after the level detector trips, and the detector trips below 90 % of every final VDDD (design notes, END released before VDDD reaches 90 % on a slow ramp). It stays on the pending list with its figure.
+
+The flow routed 199 standard cells (3,371 um2 without fillers, in a core of 7,679 um2) with no violation. The worst setup slack is the recovery of END at the first release flip-flop, at the slow corner, and the worst hold slack is between the two flip-flops of the alarm clear's release, at the fast corner. The flow's figures in the table come from the constraints of that commit, which took HD's input delay from the map bench's smallest hd_setup at 10 MHz in the run of commit 5c3c91d (71.38 ns). In the run of d491445 that figure fell to 44.52 ns, because the setup of HD moves with the orbit, so the constraint now takes the bound, one phase 1 of 43 ns at 10 MHz. With it the flow (`signoff sim signoff/ulumap.toml health_flow` on the final tree, outside the CI run) routed 197 cells (3,357 um2) with no violation, 4.75 ns of setup slack and 0.116 ns of hold slack, and bit_in keeps about 42 ns of setup slack.
 
 ## Required tools
 
@@ -131,12 +163,14 @@ The closed-loop gain is 1.05 by design, set by the divider that makes up part of
 | KLayout with its Python module ($PYTHON_EXE, else python3) | the layout script and its picture |
 | Magic and Netgen | extraction and LVS, run by signoff |
 | Python 3 with numpy, matplotlib, klayout and pytest | map fit and other post steps, plots, tests (installed from requirements.txt) |
+| Icarus Verilog (iverilog, vvp) | the health monitor's testbench and reset test |
+| Yosys with read_slang, OpenROAD and OpenROAD-flow-scripts in $FLOW_HOME | the health monitor's flow on the kit's ihp-sg13g2 platform |
 
 ## Use
 
 From a fresh clone, `make` draws the core, runs the whole circuit at the typical corner on the extracted core, prints its figures and plots the return map into build/figures/return_map.png. It runs the map at 5 MHz and its 10 MHz stretch point, and took 10.9 minutes of wall time on a fresh clone of commit d3ff2f7 (8 cores, the two runs side by side). `make layout` draws the core alone. `make check` runs the tests: pytest on the measurement code, then `signoff run` on each configuration in signoff/ after the layout is drawn. This is the test command that CI runs (`.ci/run` installs what it needs and then calls `make check`).
 
-`make figures MAP_RUN=folder MODEL_RUN=folder` redraws the committed figures: doc/figures/return_map.png from the samples.txt of the named map run folder, doc/figures/model_return_map.png from 1,000,000 iterations of the model whose model.json the named model run folder holds, and doc/figures/ulumap_core_layout.png from the drawn core. `make check` leaves its runs in build/signoff/ulumap/spec, for example the tt map run in map/tt and the tt model run in model/tt. The target stops with an error when a folder or its file is missing.
+`make datasheet RESULTS=build/signoff RUN="name of the run"` writes doc/datasheet.md from the results that a sign-off run left in the named build/signoff folder, and redraws every committed figure from the same run: the return map from the tt map run's samples.txt, the model's return map from 1,000,000 iterations of its tt model.json, the follower's gain, step response and phase margin from the follower_dc, follower_step and follower_ac run folders, the entropy per corner from the model runs, and the layout from the drawn core. It stops with an error when a folder or file is missing. `make cutoffs RESULTS=build/signoff RUN="name of the run"` writes the health monitor's cutoffs (rtl/ulumap_health_cutoffs.sv) and its model stream (tests/cases/health_model_bits.txt) from the model runs of a sign-off run. `make health` and `make flow` run the monitor's testbench and its flow by hand, as the sign-off runs them.
 
 Two sweeps are kept outside the sign-off, because CI has no time for them: `make crossings` runs the short benches and one map run at the twelve crossings of the specification's ranges that the four corners leave out (crossings/crossings.toml) and writes doc/crossings.rst, and `make sweep10` runs the map at 10 MHz with four mismatch samples at each corner and writes doc/sweep_10mhz.rst. Both record failures too, and both refuse a tree with uncommitted changes, so the document names the commit that ran. On commit 34fa689 the twelve crossings met every row (V1 at least 37.3 mV inside the window, at sf, 125 C, 3.0 V), and the twenty 10 MHz runs (four corners, nominal and four mismatch samples) gave b_fit from 1.452 to 1.468, residuals of at most 3.46 mV and no run of three equal bits, all on the extracted core.
 
@@ -146,26 +180,31 @@ Figures that are not met yet, and every part of the specification that is not bu
 
 CI runs are recorded in wall time, CPU-minutes and map-run equivalents, the run's CPU time over the CPU time of its own tt map run at 5 MHz (from the modification times of that run folder's run.sp and run.log, one ngspice on one thread). Equivalents carry from host to host, minutes do not.
 
-The clean-clone `.ci/run` of commit 5c3c91d (empty HOME, 8 cores) was green in 44.0 minutes of wall time and took 294.6 CPU-minutes (17,626 s of user and 49 s of system time). Its tt map run took 674 s, so the whole run is 26.2 map-run equivalents. That is above the 30-minute aim and above the 200 CPU-minutes that a 2-core machine can give in CI's two hours, so that budget stays in signoff/pending. The 25 long transients (17 map runs at 5 MHz, four at 10 MHz and four clock-stop runs) are listed first in signoff/ulumap.toml and took 500 to 706 s each.
+The clean-clone `.ci/run` of commit d491445 (empty HOME, 8 cores) was green in 50.3 minutes of wall time and took 298.4 CPU-minutes (17,842 s of user and 62 s of system time). Its tt map run took 601 s, so the whole run is 29.8 map-run equivalents. That is above the 30-minute aim and above the 200 CPU-minutes that a 2-core machine can give in CI's two hours, so that budget stays in signoff/pending. The 25 long transients (17 map runs at 5 MHz, four at 10 MHz and four clock-stop runs) are listed first in signoff/ulumap.toml and took 536 to 672 s each. The faults stage took 566 s after the spec stage, most of it the model fault.
 
-The model bench and its planted fault were costed in the same run:
+The benches that this commit added were costed in the same run, from their run folders:
 
-| Part | CPU (four corners) | Map-run equivalents | Wall time added |
-|---|---|---|---|
-| model bench (block runs 12 to 25 s, network steps 28 to 41 s, 60-iteration map run 190 to 227 s a corner) | 1,045 s | 1.55 | none measurable, it ran beside the third wave of long runs |
-| its fault, model_b rerun with the patch | 844 s | 1.25 | about 4 minutes, after the spec stage (the faults stage took 227 s with the follower fault) |
-| together | 1,889 s | 2.80 | about 4 minutes |
+| Part | CPU | Map-run equivalents |
+|---|---|---|
+| health_tb (Icarus, both figures) | 1 s | 0.002 |
+| health_flow (stock flow on two threads, then each corner's timing) | 74 s wall, about 96 s CPU (78 s user and 18 s system in the run on the final tree) | 0.16 |
+| health_tb and health_flow together, against an allowance of 1 | about 97 s | 0.16 |
+| its fault, health_bench rerun with the patch | 1 s | 0.002 |
+| end_power_on (four corners, 59 to 65 s each) | 250 s | 0.42 |
+| model bench (for comparison, four corners) | 1,092 s | 1.82 |
+| model fault (four corners) | 1,069 s | 1.78 |
 
-Earlier clean-clone runs: the first cut, 77 minutes and 572 CPU-minutes; commit 2060cfa, 40.6 minutes and 256 CPU-minutes; commit b0a9a66, 42.3 minutes and 246 CPU-minutes; commit 023025f, 26.8 minutes and 181 CPU-minutes but SIGNOFF FAIL, because its decks loosened trtol to 10 with a 10 ns step limit and two of its 25 long runs stopped with a timestep too small; commit f292f66, green in 35.1 minutes with its CPU time not recorded; commit 133f6c4, green in 37.6 minutes and 240 CPU-minutes, its equivalents not recorded; commit 92ebe0d, on a slower host of the same kind, green in 83.8 minutes and 546 CPU-minutes with a tt map run of 1,204 s, so about 27 equivalents. The cuts since the first cut are the 10 MHz rows without mismatch samples, the map deck ended 204 periods after 2.4 us, the clock-stop deck stopped ten periods after RUN rises, a phase split without contention, keepers with the clocked device next to the stored node, and reltol = 1e-3, trtol = 10 and vntol = 1e-6 after the start-up of the long decks with the 2 ns step limit kept (design notes, Keeper stacks and the last options of the long runs).
+Earlier clean-clone runs: the first cut, 77 minutes and 572 CPU-minutes; commit 2060cfa, 40.6 minutes and 256 CPU-minutes; commit b0a9a66, 42.3 minutes and 246 CPU-minutes; commit 023025f, 26.8 minutes and 181 CPU-minutes but SIGNOFF FAIL, because its decks loosened trtol to 10 with a 10 ns step limit and two of its 25 long runs stopped with a timestep too small; commit f292f66, green in 35.1 minutes with its CPU time not recorded; commit 133f6c4, green in 37.6 minutes and 240 CPU-minutes, its equivalents not recorded; commit 92ebe0d, on a slower host of the same kind, green in 83.8 minutes and 546 CPU-minutes with a tt map run of 1,204 s, so about 27 equivalents; commit 5c3c91d, green in 44.0 minutes and 294.6 CPU-minutes with a tt map run of 674 s, so 26.2 equivalents. The cuts since the first cut are the 10 MHz rows without mismatch samples, the map deck ended 204 periods after 2.4 us, the clock-stop deck stopped ten periods after RUN rises, a phase split without contention, keepers with the clocked device next to the stored node, and reltol = 1e-3, trtol = 10 and vntol = 1e-6 after the start-up of the long decks with the 2 ns step limit kept (design notes, Keeper stacks and the last options of the long runs).
 
 Each bench's time limit in signoff/ulumap.toml is at least twice its longest run in that CI run, with one minute as the floor.
 
 ![Return map at tt](doc/figures/return_map.png)
 
-The return map above holds the 200 sampled iterations of the tt map run of the clean-clone `.ci/run` of commit 5c3c91d (extracted core), drawn from that run's samples.txt with python3 -m ulumap.plots returnmap (`make figures`). It is the same as that of commit 133f6c4.
+The return map above holds the 200 sampled iterations of the tt map run of the clean-clone `.ci/run` of commit d491445 (extracted core), drawn from that run's samples.txt with python3 -m ulumap.plots returnmap (`make datasheet`).
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, generated from the results of one sign-off run by `make datasheet`.
 - doc/design_review.rst: the findings of the plan's reviews and the runs that cover them.
 - doc/design_notes.rst: design failures met, with cause and fix.
 - doc/model.rst: the behavioural model, its block runs and its planted fault.

@@ -79,7 +79,7 @@ The monitor takes its first bit on the third STB edge after RUND and END are bot
 
 ## Health tests
 
-The monitor runs the repetition-count test and the adaptive-proportion test of NIST SP 800-90B, section 4.4, on every bit. Their cutoffs are set for a false-alarm rate of 2^-20 at the lowest min-entropy that the model gives over the corners, $lowest_entropy bits per bit at $lowest_corner. ulumap/healthgen.py writes them into rtl/ulumap_health_cutoffs.sv.
+The monitor runs the repetition-count test and the adaptive-proportion test of NIST SP 800-90B, section 4.4, on every bit. Their cutoffs are set for a false-alarm rate of 2^-20 at the lowest min-entropy that the model gives over the corners, $lowest_entropy bits per bit at $lowest_corner. ulumap/healthgen.py writes them into rtl/ulumap_health_cutoffs.sv. $cutoff_source
 
 | Test | Window | Cutoff |
 |---|---|---|
@@ -92,7 +92,7 @@ $entropy_table
 
 ## Specification and results
 
-Each figure is the worst over the mismatch samples at that corner. The logic rows run once, outside the transistor corners. Rows marked stretch are printed and gate nothing.
+Each figure is the worst over the mismatch samples at that corner. The logic rows run once, outside the transistor corners. The flow's rows come from the constraints in flow/constraint.sdc of the run's commit. Rows marked stretch are printed and gate nothing.
 
 $spec_table
 
