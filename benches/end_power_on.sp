@@ -38,7 +38,9 @@ xcend_c end_c 0 cparasitic c=10f
 
 .control
 save vdd_a vddd_a end_a vddd_b end_b xclock_b.vddd_low vdd_c en_c end_c
-tran 10n 100u 0 20n
+* A 20 ns step limit stopped the run with a timestep too small while VDD ramped, at the fs crossing
+* at -40 C and 3.0 V, so the limit is 10 ns.
+tran 10n 100u 0 10n
 
 let vdd_level = vecmax(v(vdd_a))
 let vddd_level = vecmax(v(vddd_a))
@@ -67,7 +69,12 @@ let trip_mv = vddd_trip * 1e3
 let early_mv = early_end * 1e3
 let end_after_en = (t_end_c - t_en_c) * 1e6
 
-* print a figure only when every instant that it uses was found
+* print a figure only when the run reached its end and every instant that it uses was found
+let t_last = time[length(time) - 1]
+if t_last lt 99.9u
+  echo "end_power_on: the transient stopped at $&t_last s, no figure"
+  quit 1
+end
 if (t_vddd90_a lt 1) & (t_end_a lt 1)
   echo "end_low_us_fast_ramp = $&end_low_fast"
 else

@@ -117,6 +117,12 @@ Non-overlap gap too short
 END released before VDDD reaches 90 % on a slow ramp
    END is held low by a detector that compares VDDD with a 1:4 copy of IBC (trip at 833 to 917 mV over the corners) and a ramp of about 1 us after it. On the 0.5 us VDDD ramp END stays low for 0.86 to 1.12 us after VDDD reaches 90 %, but on the 100 us ramp it rises 1.40 to 1.57 us after the trip, 17.3 us before VDDD reaches 90 % at tt (end_power_on with `signoff sim` at each corner on the work tree before the first commit of END). No trip level mends this with a delay of about 1 us, because the detector can't know the final level. 90 % of 1.2 V is 1.08 V, the lowest valid VDDD, and 90 % of 1.32 V lies above it, so a trip above 90 % of every final level would hold END low for ever on a part at 1.08 V. The row end_power_on_slow_ramp stays in signoff/pending with its figure, and end_power_on_slow_trip holds the hold after the trip to at least 0.5 us.
 
+Timestep failure of end_power_on at a crossing
+   At the fs crossing at -40 C and 3.0 V the bench stopped with a timestep too small at node en while VDD passed 0.59 V on its ramp, first in the case with VDD first and, with a 10 fF route estimate on EN, in the case with VDDD first (`signoff sim` of end_power_on with crossings/crossings.toml on commit fa1e168). The default solver instead of KLU and a 1 ns print step did not help, a 5 ns step limit did, and a 10 ns limit is enough, so the bench now runs with 10 ns in place of 20 ns. Its figures at the four corners moved by at most 0.016 us. A run that stops early now prints no figure at all, where the first bench printed figures of 0 from the part that it had.
+
+Detector trip below its row at hot crossings
+   The detector trips where the NMOS on VDDD carries the 1:4 copy of IBC, so its trip follows that NMOS's threshold. At the hot crossings with a fast NMOS it trips at 742 mV (ff, 125 C, 3.0 V), 779 mV and 783 mV (fs, 125 C, 3.0 V and 3.6 V), below the 800 mV of end_power_on_trip, while the four corners give 833 to 917 mV (the same crossing runs). END still rises only after VDDD is above the 0.6 V at which the core logic works, and the trip is listed with its figures in signoff/pending.
+
 Health monitor and its flow
 ---------------------------
 

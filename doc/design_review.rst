@@ -156,7 +156,7 @@ A fourth reading took the plan for the model, the monitor and CI after the core 
      - An RC delay on VDDD calls VDDD valid once it exceeds about 2 S tau on a ramp of slope S. That is fine on the benches' 0.5 us ramp, but on a 10 us ramp END is released at 0.24 V, before the VDDD gates and flip-flops work at about 0.6 V. A ramp slower than about 4 us gives no clear pulse at all, so ALARM can power up set and, with EN tied high, READY never rises.
      - degrades margin
      - END is held low on VDDD's level. A detector in the VDD domain compares VDDD with the bias reference, and the 1 us delay starts only after it.
-     - end_power_on_fast_ramp and end_power_on_slow_ramp (0.5 us and 100 us VDDD ramps) at every corner, and the case with VDDD before VDD
+     - end_power_on_fast_ramp (0.5 us VDDD ramp), end_power_on_slow_trip and end_power_on_trip (100 us ramp) and end_power_on_vddd_first (VDDD before VDD) at every corner. end_power_on_slow_ramp, the hold after VDDD reaches 90 % of the 100 us ramp, is missed and listed, because a level detector releases END before a slow ramp ends
    * - R19
      - A test sets ALARM and READY falls. CLK stalls for 3 us, the timer drops RUND, which resets the tests and READY while ALARM is held. After the restart 1024 healthy bits pass the start-up test, and a READY that only asks whether the start-up tests failed rises with ALARM still set, so a host that takes bits after READY takes them from a part that has alarmed.
      - degrades margin

@@ -149,7 +149,7 @@ The figures below come from the clean-clone `.ci/run` of commit d491445 (`signof
 | map_residual_10mhz (stretch) | at most 10 mV | 3.11 mV | ss_cold | extracted |
 | map_vg_low_10mhz, map_vg_high_10mhz (stretch) | at least 0.5 V | 0.761 V, 0.939 V | ss_cold | extracted |
 
-The closed-loop gain is 1.05 by design, set by the divider that makes up part of the slope that the network parasitics take. On the extracted core the branch slopes sit at 1.46 to 1.48 and a at 0.43 to 0.44, because the wiring of nodes b to e is above the budgets of the architecture (design notes, Drawn core). V1 stays inside the window in which no three equal bits can follow, which the map post step computes from the fitted branches of each run, at least 56.9 mV from the nearer edge. follower_cin_variation stays on the pending list after three recorded attempts. end_power_on_slow_ramp is missed by its design, because END on a slow VDDD ramp rises about 1.4 us after the level detector trips, and the detector trips below 90 % of every final VDDD (design notes, END released before VDDD reaches 90 % on a slow ramp). It stays on the pending list with its figure.
+The closed-loop gain is 1.05 by design, set by the divider that makes up part of the slope that the network parasitics take. On the extracted core the branch slopes sit at 1.46 to 1.48 and a at 0.43 to 0.44, because the wiring of nodes b to e is above the budgets of the architecture (design notes, Drawn core). V1 stays inside the window in which no three equal bits can follow, which the map post step computes from the fitted branches of each run, at least 56.9 mV from the nearer edge. follower_cin_variation stays on the pending list after three recorded attempts. end_power_on_slow_ramp is missed by its design, because END on a slow VDDD ramp rises about 1.4 us after the level detector trips, and the detector trips below 90 % of every final VDDD (design notes, END released before VDDD reaches 90 % on a slow ramp). It stays on the pending list with its figure. The end_power_on figures in the table come from that run's bench with a 20 ns step limit. The final tree runs it with 10 ns (design notes, Timestep failure of end_power_on at a crossing), which moved them by at most 0.016 us at the four corners in `signoff sim` runs.
 
 The flow routed 199 standard cells (3,371 um2 without fillers, in a core of 7,679 um2) with no violation. The worst setup slack is the recovery of END at the first release flip-flop, at the slow corner, and the worst hold slack is between the two flip-flops of the alarm clear's release, at the fast corner. The flow's figures in the table come from the constraints of that commit, which took HD's input delay from the map bench's smallest hd_setup at 10 MHz in the run of commit 5c3c91d (71.38 ns). In the run of d491445 that figure fell to 44.52 ns, because the setup of HD moves with the orbit, so the constraint now takes the bound, one phase 1 of 43 ns at 10 MHz. With it the flow (`signoff sim signoff/ulumap.toml health_flow` on the final tree, outside the CI run) routed 197 cells (3,357 um2) with no violation, 4.75 ns of setup slack and 0.116 ns of hold slack, and bit_in keeps about 42 ns of setup slack.
 
@@ -172,7 +172,7 @@ From a fresh clone, `make` draws the core, runs the whole circuit at the typical
 
 `make datasheet RESULTS=build/signoff RUN="name of the run"` writes doc/datasheet.md from the results that a sign-off run left in the named build/signoff folder, and redraws every committed figure from the same run: the return map from the tt map run's samples.txt, the model's return map from 1,000,000 iterations of its tt model.json, the follower's gain, step response and phase margin from the follower_dc, follower_step and follower_ac run folders, the entropy per corner from the model runs, and the layout from the drawn core. It stops with an error when a folder or file is missing. `make cutoffs RESULTS=build/signoff RUN="name of the run"` writes the health monitor's cutoffs (rtl/ulumap_health_cutoffs.sv) and its model stream (tests/cases/health_model_bits.txt) from the model runs of a sign-off run. `make health` and `make flow` run the monitor's testbench and its flow by hand, as the sign-off runs them.
 
-Two sweeps are kept outside the sign-off, because CI has no time for them: `make crossings` runs the short benches and one map run at the twelve crossings of the specification's ranges that the four corners leave out (crossings/crossings.toml) and writes doc/crossings.rst, and `make sweep10` runs the map at 10 MHz with four mismatch samples at each corner and writes doc/sweep_10mhz.rst. Both record failures too, and both refuse a tree with uncommitted changes, so the document names the commit that ran. On commit 34fa689 the twelve crossings met every row (V1 at least 37.3 mV inside the window, at sf, 125 C, 3.0 V), and the twenty 10 MHz runs (four corners, nominal and four mismatch samples) gave b_fit from 1.452 to 1.468, residuals of at most 3.46 mV and no run of three equal bits, all on the extracted core.
+Two sweeps are kept outside the sign-off, because CI has no time for them: `make crossings` runs the short benches and one map run at the twelve crossings of the specification's ranges that the four corners leave out (crossings/crossings.toml) and writes doc/crossings.rst, and `make sweep10` runs the map at 10 MHz with four mismatch samples at each corner and writes doc/sweep_10mhz.rst. Both record failures too, and both refuse a tree with uncommitted changes, so the document names the commit that ran. On commit 34fa689 the twelve crossings met every row (V1 at least 37.3 mV inside the window, at sf, 125 C, 3.0 V), and the twenty 10 MHz runs (four corners, nominal and four mismatch samples) gave b_fit from 1.452 to 1.468, residuals of at most 3.46 mV and no run of three equal bits, all on the extracted core. The clock generator gained END after that run, so end_power_on was run on its own at the twelve crossings (`signoff sim` with crossings/crossings.toml on the final tree). With the 10 ns step limit every run completed. END stayed low for 0.72 to 1.36 us after VDDD reached 90 % of a 0.5 us ramp and for 1.17 to 1.91 us after the detector's trip on a 100 us ramp, and stayed below 43 mV with VDDD first. As at the corners, it rose before VDDD reached 90 % of the 100 us ramp (5.2 to 29.1 us before). The trip fell below end_power_on_trip's 800 mV at three hot crossings (742 mV at ff, 125 C, 3.0 V, 779 mV and 783 mV at fs, 125 C), which signoff/pending lists. One map run at the crossing where the bench had first stopped (fs, -40 C, 3.0 V, extracted core) met every row, with b_fit 1.458, V1 40.6 mV inside the window and no run of three equal bits.
 
 Figures that are not met yet, and every part of the specification that is not built yet, are listed in signoff/pending. `make signoff` (and so CI) prints the whole list before the sign-off runs, and each sign-off run marks the failing rows that it holds as open.
 
@@ -190,7 +190,8 @@ The benches that this commit added were costed in the same run, from their run f
 | health_flow (stock flow on two threads, then each corner's timing) | 74 s wall, about 96 s CPU (78 s user and 18 s system in the run on the final tree) | 0.16 |
 | health_tb and health_flow together, against an allowance of 1 | about 97 s | 0.16 |
 | its fault, health_bench rerun with the patch | 1 s | 0.002 |
-| end_power_on (four corners, 59 to 65 s each) | 250 s | 0.42 |
+| end_power_on (four corners, 59 to 65 s each, with the 20 ns step limit of that commit) | 250 s | 0.42 |
+| end_power_on with the 10 ns step limit of the final tree (`signoff sim` at the four corners, six runs at a time) | 386 s | 0.64 |
 | model bench (for comparison, four corners) | 1,092 s | 1.82 |
 | model fault (four corners) | 1,069 s | 1.78 |
 
