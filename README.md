@@ -168,7 +168,7 @@ The flow routed 199 standard cells (3,371 um2 without fillers, in a core of 7,67
 
 ## Use
 
-From a fresh clone, `make` draws the core, runs the whole circuit at the typical corner on the extracted core, prints its figures and plots the return map into build/figures/return_map.png. It runs the map at 5 MHz and its 10 MHz stretch point, and took 10.9 minutes of wall time on a fresh clone of commit d3ff2f7 (8 cores, the two runs side by side). `make layout` draws the core alone. `make check` runs the tests: pytest on the measurement code, then `signoff run` on each configuration in signoff/ after the layout is drawn. This is the test command that CI runs (`.ci/run` installs what it needs and then calls `make check`).
+From a fresh clone, `make` draws the core, runs the whole circuit at the typical corner on the extracted core, prints its figures and plots the return map into build/figures/return_map.png. It runs the map at 5 MHz and its 10 MHz stretch point, and took 10.5 minutes of wall time on a fresh clone of commit 93e0c0a (8 cores, the two runs side by side), leaving the clone without changes. `make layout` draws the core alone. `make check` runs the tests: pytest on the measurement code, then `signoff run` on each configuration in signoff/ after the layout is drawn. This is the test command that CI runs (`.ci/run` installs what it needs and then calls `make check`).
 
 `make datasheet RESULTS=build/signoff RUN="name of the run"` writes doc/datasheet.md from the results that a sign-off run left in the named build/signoff folder, and redraws every committed figure from the same run: the return map from the tt map run's samples.txt, the model's return map from 1,000,000 iterations of its tt model.json, the follower's gain, step response and phase margin from the follower_dc, follower_step and follower_ac run folders, the entropy per corner from the model runs, and the layout from the drawn core. It stops with an error when a folder or file is missing. `make cutoffs RESULTS=build/signoff RUN="name of the run"` writes the health monitor's cutoffs (rtl/ulumap_health_cutoffs.sv) and its model stream (tests/cases/health_model_bits.txt) from the model runs of a sign-off run. `make health` and `make flow` run the monitor's testbench and its flow by hand, as the sign-off runs them.
 
