@@ -131,7 +131,7 @@ xv4 rund_early RUND VDDD VSS ulumap_clockgen_inv
 * vddd_low falls once the nmos carries 1:4 of ibc, at 0.83 to 0.92 v of vddd over the corners.
 * A ramp delay on vddd alone would release early on a slow ramp, so the level is sensed first.
 xlp vddd_low IBC VDD VDD sg13_hv_pmos w=2u l=4u ; 1:4 of ibc, 0.25 ua
-xln vddd_low VDDD VSS VSS sg13_hv_nmos w=0.3u l=5u ; length centres the trip between 0.8 and 0.95 v
+xln vddd_low VDDD VSS VSS sg13_hv_nmos w=0.3u l=5u ; long, sets the trip at 0.83 to 0.92 v over the corners
 
 * vddd valid delay
 xlr vddd_ramp IBC VDD VDD sg13_hv_pmos w=2u l=4u ; 1:4 of ibc, 0.25 ua

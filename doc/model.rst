@@ -38,7 +38,7 @@ Comparison with the transistors
 
 At each corner the bench runs the map bench's deck for 64 periods after 2.4 us (60 fitted iterations) from the same preset, takes the first fitted state of that run as the model's first state, and fits 200 model iterations. model.b_error is the larger of the two differences of branch slopes, so a branch choice across 1.5 can neither make nor hide an error. The entropy figures come from 1,000,000 model bits from the same state: model.h8_minus_h7 is the conditional block entropy H(8) - H(7), and model.min_entropy the lower of the most-common-value and Markov estimates of NIST SP 800-90B, sections 6.3.1 and 6.3.3. The Markov estimate binds, because the map alternates its bits more often than it repeats them (0.40 bits per bit for 1,000,000 bits of the ideal map, from 0.37 VDD, seed 1).
 
-The figures of each corner from the clean-clone CI run of commit 5c3c91d are in the README (Model). The larger branch difference is 0.0143 at ss_cold, against 0.02, and H(8) - H(7) is 0.560 to 0.567 bits per bit against the stretch row's 0.53. The noise estimate is 628 to 742 uV, most of it the noise at node c in phase 1 (731 uV at tt), which holds the follower's output noise. That is well above the 190 to 220 uV of the plan's first estimate, which counted kT/C on C4 and little of the follower.
+In the clean-clone CI run of commit 5c3c91d the larger branch difference is 0.0143 at ss_cold, against 0.02, and H(8) - H(7) is 0.560 to 0.567 bits per bit against the stretch row's 0.53. The noise estimate is 628 to 742 uV, most of it the noise at node c in phase 1 (731 uV at tt), which holds the follower's output noise. That is well above the 190 to 220 uV of the plan's first estimate, which counted kT/C on C4 and little of the follower. The README (Model) gives each corner from the later clean-clone CI run of commit d491445, whose block runs gave the same parameters and whose larger branch difference is 0.0181 at ss_cold, because the 60-iteration transistor runs' orbits moved with the clock generator's END detector.
 
 Planted fault
 -------------
