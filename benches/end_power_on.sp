@@ -37,7 +37,7 @@ xclock_c vdd_c 0 vddd_c ibc_c clk_c en_c rdy_c ph1_c ph1b_c ph2_c ph2b_c run_c r
 xcend_c end_c 0 cparasitic c=10f
 
 .control
-save vdd_a vddd_a end_a vddd_b end_b xclock_b.vddd_low vdd_c en_c end_c
+save vdd_a vddd_a end_a vddd_b end_b xclock_b.xend.vddd_low vdd_c en_c end_c
 * A 20 ns step limit stopped the run with a timestep too small while VDD ramped, at the fs crossing
 * at -40 C and 3.0 V, so the limit is 10 ns.
 tran 10n 100u 0 10n
@@ -50,13 +50,13 @@ let t_vddd90_a = vecmin(time * (v(vddd_a) ge 0.9 * vddd_level) + 1 * (v(vddd_a) 
 let t_end_a = vecmin(time * (v(end_a) ge 0.5 * vddd_level) + 1 * (v(end_a) lt 0.5 * vddd_level))
 
 let ramp_b = time ge 3u
-let low_b = ramp_b * (v(xclock_b.vddd_low) lt 0.5 * vdd_level)
+let low_b = ramp_b * (v(xclock_b.xend.vddd_low) lt 0.5 * vdd_level)
 let t_trip_b = vecmin(time * low_b + 1 * (low_b eq 0))
 let t_end_b = vecmin(time * (v(end_b) ge 0.5 * vddd_level) + 1 * (v(end_b) lt 0.5 * vddd_level))
 let t_vddd90_b = vecmin(time * (v(vddd_b) ge 0.9 * vddd_level) + 1 * (v(vddd_b) lt 0.9 * vddd_level))
 let vddd_trip = vecmax(v(vddd_b) * (time le t_trip_b))
 let before_b = (time ge 2.5u) * (time le 3u)
-let armed_b = vecmin(v(xclock_b.vddd_low) * before_b + 10 * (before_b eq 0))
+let armed_b = vecmin(v(xclock_b.xend.vddd_low) * before_b + 10 * (before_b eq 0))
 
 let t_en_c = vecmin(time * (v(en_c) ge 0.5 * vdd_level) + 1 * (v(en_c) lt 0.5 * vdd_level))
 let t_end_c = vecmin(time * (v(end_c) ge 0.5 * vddd_level) + 1 * (v(end_c) lt 0.5 * vddd_level))

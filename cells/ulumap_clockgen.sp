@@ -66,6 +66,34 @@ xc slow vss cap_cmim w=10u l=10u ; 150 fF with the rppd
 xi slow out vdd vss ulumap_clockgen_inv
 .ends ulumap_clockgen_delay
 
+.subckt ulumap_clockgen_end VDD VSS VDDD IBC EN END
+xei EN enb VDD VSS ulumap_clockgen_inv
+
+* vddd level detector
+* vddd_low falls once the nmos carries 1:4 of ibc, at 0.83 to 0.92 v of vddd over the corners.
+* A ramp delay on vddd alone would release early on a slow ramp, so the level is sensed first.
+xlp vddd_low IBC VDD VDD sg13_hv_pmos w=2u l=4u ; 1:4 of ibc, 0.25 ua
+xln vddd_low VDDD VSS VSS sg13_hv_nmos w=0.3u l=5u ; long, sets the trip at 0.83 to 0.92 v over the corners
+
+* vddd valid delay
+xlr vddd_ramp IBC VDD VDD sg13_hv_pmos w=2u l=4u ; 1:4 of ibc, 0.25 ua
+xlc vddd_ramp VSS cap_cmim w=9.43u l=9.43u ; 133 fF, about 1 us to the vdd/2 trip
+xlz vddd_ramp vddd_low VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum, restarts the delay while vddd is low
+xle vddd_ramp enb VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum, holds the delay while en is low
+xlt vddd_wait vddd_ramp VSS VSS sg13_hv_nmos w=0.3u l=2u ; as xda
+xltp vddd_wait vddd_ramp VDD VDD sg13_hv_pmos w=1.2u l=2u ; 4:1 to the nmos
+xlh vddd_ramp vddd_wait VDD VDD sg13_hv_pmos w=0.3u l=2u ; weak snap, as xha
+xlg vddd_wait enb end_vdd VDD VSS ulumap_clockgen_nor2
+
+* core domain copy
+xv5 end_vdd end_early VDDD VSS ulumap_clockgen_inv
+xv6 end_early END VDDD VSS ulumap_clockgen_inv
+
+xw_vddd_low vddd_low VSS cparasitic c=2f
+xw_vddd_ramp vddd_ramp VSS cparasitic c=2f
+xw_vddd_wait vddd_wait VSS cparasitic c=1f
+.ends ulumap_clockgen_end
+
 .subckt ulumap_clockgen VDD VSS VDDD IBC CLK EN RDY PH1 PH1B PH2 PH2B RUN RUNB STB RUND END
 
 * clock input
@@ -127,25 +155,8 @@ xv2 stb_early STB VDDD VSS ulumap_clockgen_inv
 xv3 running rund_early VDDD VSS ulumap_clockgen_inv
 xv4 rund_early RUND VDDD VSS ulumap_clockgen_inv
 
-* vddd level detector
-* vddd_low falls once the nmos carries 1:4 of ibc, at 0.83 to 0.92 v of vddd over the corners.
-* A ramp delay on vddd alone would release early on a slow ramp, so the level is sensed first.
-xlp vddd_low IBC VDD VDD sg13_hv_pmos w=2u l=4u ; 1:4 of ibc, 0.25 ua
-xln vddd_low VDDD VSS VSS sg13_hv_nmos w=0.3u l=5u ; long, sets the trip at 0.83 to 0.92 v over the corners
-
-* vddd valid delay
-xlr vddd_ramp IBC VDD VDD sg13_hv_pmos w=2u l=4u ; 1:4 of ibc, 0.25 ua
-xlc vddd_ramp VSS cap_cmim w=9.43u l=9.43u ; 133 fF, about 1 us to the vdd/2 trip
-xlz vddd_ramp vddd_low VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum, restarts the delay while vddd is low
-xle vddd_ramp enb VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum, holds the delay while en is low
-xlt vddd_wait vddd_ramp VSS VSS sg13_hv_nmos w=0.3u l=2u ; as xda
-xltp vddd_wait vddd_ramp VDD VDD sg13_hv_pmos w=1.2u l=2u ; 4:1 to the nmos
-xlh vddd_ramp vddd_wait VDD VDD sg13_hv_pmos w=0.3u l=2u ; weak snap, as xha
-xlg vddd_wait enb end_vdd VDD VSS ulumap_clockgen_nor2
-
-* core domain enable
-xv5 end_vdd end_early VDDD VSS ulumap_clockgen_inv
-xv6 end_early END VDDD VSS ulumap_clockgen_inv
+* core domain enable, held until vddd is valid
+xend VDD VSS VDDD IBC EN END ulumap_clockgen_end
 
 xw_ck ck VSS cparasitic c=4f
 xw_ckb ckb VSS cparasitic c=4f
@@ -160,7 +171,4 @@ xw_phase1 phase1 VSS cparasitic c=2f
 xw_phase2 phase2 VSS cparasitic c=2f
 xw_late1 late1 VSS cparasitic c=2f
 xw_late2 late2 VSS cparasitic c=2f
-xw_vddd_low vddd_low VSS cparasitic c=2f
-xw_vddd_ramp vddd_ramp VSS cparasitic c=2f
-xw_vddd_wait vddd_wait VSS cparasitic c=1f
 .ends ulumap_clockgen
