@@ -1,6 +1,6 @@
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAP_OUT := build/signoff/ulumap.sim.map
-CROSSING_BENCHES := follower_dc follower_ac follower_step bias_start comparator_threshold split_skew
+CROSSING_BENCHES := follower_dc follower_ac follower_step bias_start comparator_threshold split_skew clock_gap end_power_on
 CORNERS := tt ss_cold ss_hot ff_cold
 CROSSING_JOBS ?= 6
 SWEEP_JOBS ?= 2

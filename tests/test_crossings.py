@@ -1,9 +1,13 @@
+import pathlib
+import shutil
 import subprocess
 
 import pytest
 
 from ulumap import crossings
 
+
+CASES = pathlib.Path(__file__).parent / "cases"
 
 LOG = """follower_dc sf_hot_3v6 temp=125.0 vdd=3.6: gain_min=1.05, gain_max=1.051
 row follower_gain, met on the schematic: 1.049988 (at least 0.995) at sf_hot_3v6 temp=125.0 vdd=3.6
@@ -31,6 +35,28 @@ def test_table_marks_misses_and_missing_figures(tmp_path):
     assert cells["map.longest_run"] == "3 (missed)"
     assert cells["follower_ac.phase_margin_deg"] == "no figure"
     assert any("longest_run = 3" in miss for miss in misses)
+
+
+def test_table_judges_gap_and_end_figures(tmp_path):
+    config = tmp_path / "crossings.toml"
+    config.write_text('[[corner]]\nname = "ff_hot_3v0_1v32"\nprocess = "ff"\nvdd = 3.0\ntemp = 125\nparams = {vddd = 1.32}\n')
+    shutil.copy(CASES / "crossing_gap_end.log", tmp_path / "ff_hot_3v0_1v32.log")
+    rows, misses = crossings.table(config, tmp_path)
+    cells = dict(zip([figure for figure, _, _ in crossings.CHECKS], rows[0][1]))
+    assert cells["clock_gap.gap_ns_ph1_ph2"] == "3.12"
+    assert cells["clock_gap.gap_ns_ph2_ph1_10"] == "2.835 (missed)"
+    assert cells["end_power_on.end_low_us_slow_trip"] == "1.512"
+    assert cells["end_power_on.vddd_trip_mv"] == "742.5 (missed)"
+    assert cells["end_power_on.early_end_mv"] == "28.4"
+    assert any("gap_ns_ph1_ph2_10 = 2.837, 3 to 6 ns" in miss for miss in misses)
+    assert any("end_low_us_slow_ramp = -21.3" in miss for miss in misses)
+    assert not any("row clock_gap" in miss for miss in misses)
+
+    output = tmp_path / "crossings.rst"
+    crossings.write(rows, misses, output, "abc1234", "today")
+    text = output.read_text()
+    assert "ff, 3.0 V, VDDD 1.32 V, 125 C" in text
+    assert "commit abc1234" in text
 
 
 def test_table_without_a_log_fails(tmp_path):

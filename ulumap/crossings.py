@@ -18,6 +18,15 @@ CHECKS = [
     ("comparator_threshold.v1_ratio", "", None),
     ("split_skew.skew_on_ps", "", None),
     ("split_skew.skew_off_ps", "", None),
+    ("clock_gap.gap_ns_ph1_ph2", "3 to 6 ns", lambda value: 3 <= value <= 6),
+    ("clock_gap.gap_ns_ph2_ph1", "3 to 6 ns", lambda value: 3 <= value <= 6),
+    ("clock_gap.gap_ns_ph1_ph2_10", "3 to 6 ns", lambda value: 3 <= value <= 6),
+    ("clock_gap.gap_ns_ph2_ph1_10", "3 to 6 ns", lambda value: 3 <= value <= 6),
+    ("end_power_on.end_low_us_fast_ramp", "at least 0.5 us", lambda value: value >= 0.5),
+    ("end_power_on.end_low_us_slow_ramp", "at least 0.5 us", lambda value: value >= 0.5),
+    ("end_power_on.end_low_us_slow_trip", "at least 0.5 us", lambda value: value >= 0.5),
+    ("end_power_on.vddd_trip_mv", "800 to 950 mV", lambda value: 800 <= value <= 950),
+    ("end_power_on.early_end_mv", "at most 100 mV", lambda value: value <= 100),
     ("map.b_low", "1.40 to 1.60", lambda value: 1.4 <= value <= 1.6),
     ("map.b_high", "1.40 to 1.60", lambda value: 1.4 <= value <= 1.6),
     ("map.residual_rms_mv", "at most 10 mV", lambda value: value <= 10),
@@ -59,7 +68,9 @@ def read_log(path):
 
 def corner_text(corner):
     extra = f", res and cap {corner['res']}" if "res" in corner else ""
-    return f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C{extra}"
+    vddd = corner.get("params", {}).get("vddd")
+    core = f", VDDD {vddd} V" if vddd is not None else ""
+    return f"{corner['process']}, {corner['vdd']} V{core}, {corner['temp']} C{extra}"
 
 
 def table(config, folder):
