@@ -10,7 +10,7 @@ xn out in vss vss sg13_hv_nmos w=1.2u l=0.45u ng=2 ; sub-ns edges into 30 fF
 xp out in vdd vdd sg13_hv_pmos w=3.6u l=0.4u ng=4 ; 3:1 to the nmos
 .ends ulumap_clockgen_driver
 
-* two-input gates, stacks widened
+* gates with widened stacks
 .subckt ulumap_clockgen_nand2 a b out vdd vss
 xna out a mid vss sg13_hv_nmos w=0.6u l=0.45u ; stacked, twice minimum
 xnb mid b vss vss sg13_hv_nmos w=0.6u l=0.45u ; stacked, twice minimum
@@ -25,26 +25,51 @@ xpa mid a vdd vdd sg13_hv_pmos w=1.8u l=0.4u ; stacked, twice the inverter pmos
 xpb out b mid vdd sg13_hv_pmos w=1.8u l=0.4u ; stacked, twice the inverter pmos
 .ends ulumap_clockgen_nor2
 
-* falling-edge flip-flop with asynchronous clear, minimum devices
-* master transparent while ck is high; the clear forces the master through the nand and the slave through the nor
-* each keeper has its clocked device next to the stored node: with the clocked device at the rail, the node between the
-* two devices floated while both were off and was pushed past the rail through the clocked device's overlap capacitance
-.subckt ulumap_clockgen_dff d ck ckb clr clrb q vdd vss
-xtmn d ck m1 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum pass gate
-xtmp d ckb m1 vdd sg13_hv_pmos w=0.6u l=0.4u ; minimum pass gate
-xgm m1 clrb m2 vdd vss ulumap_clockgen_nand2
-xfmp2 fm1 m2 vdd vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper
-xfmp1 m1 ck fm1 vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper, clocked device next to the stored node
-xfmn1 m1 ckb fm2 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper, clocked device next to the stored node
-xfmn2 fm2 m2 vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
+.subckt ulumap_clockgen_nand3 a b c out vdd vss
+xna out a mid1 vss sg13_hv_nmos w=0.9u l=0.45u ; stacked, three times minimum
+xnb mid1 b mid2 vss sg13_hv_nmos w=0.9u l=0.45u ; stacked, three times minimum
+xnc mid2 c vss vss sg13_hv_nmos w=0.9u l=0.45u ; stacked, three times minimum
+xpa out a vdd vdd sg13_hv_pmos w=0.9u l=0.4u ; as the inverter
+xpb out b vdd vdd sg13_hv_pmos w=0.9u l=0.4u ; as the inverter
+xpc out c vdd vdd sg13_hv_pmos w=0.9u l=0.4u ; as the inverter
+.ends ulumap_clockgen_nand3
 
-xtsn m2 ckb s1 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum pass gate
-xtsp m2 ck s1 vdd sg13_hv_pmos w=0.6u l=0.4u ; minimum pass gate
-xgs s1 clr q vdd vss ulumap_clockgen_nor2
-xfsp2 fs1 q vdd vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper
-xfsp1 s1 ckb fs1 vdd sg13_hv_pmos w=0.3u l=0.4u ; minimum keeper, clocked device next to the stored node
-xfsn1 s1 ck fs2 vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper, clocked device next to the stored node
-xfsn2 fs2 q vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum keeper
+.subckt ulumap_clockgen_nor3 a b c out vdd vss
+xna out a vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xnb out b vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xnc out c vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xpa mid1 a vdd vdd sg13_hv_pmos w=2.7u l=0.4u ; stacked, three times the inverter pmos
+xpb mid2 b mid1 vdd sg13_hv_pmos w=2.7u l=0.4u ; stacked, three times the inverter pmos
+xpc out c mid2 vdd sg13_hv_pmos w=2.7u l=0.4u ; stacked, three times the inverter pmos
+.ends ulumap_clockgen_nor3
+
+* out = not (a and b or c)
+.subckt ulumap_clockgen_aoi21 a b c out vdd vss
+xna out a mid vss sg13_hv_nmos w=0.6u l=0.45u ; stacked, twice minimum
+xnb mid b vss vss sg13_hv_nmos w=0.6u l=0.45u ; stacked, twice minimum
+xnc out c vss vss sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xpa top a vdd vdd sg13_hv_pmos w=1.8u l=0.4u ; in series with c, twice the inverter pmos
+xpb top b vdd vdd sg13_hv_pmos w=1.8u l=0.4u ; in series with c, twice the inverter pmos
+xpc out c top vdd sg13_hv_pmos w=1.8u l=0.4u ; stacked, twice the inverter pmos
+.ends ulumap_clockgen_aoi21
+
+* falling-edge flip-flop with asynchronous clear
+* master transparent while ck is high. a weak inverter keeps each stored node and the pass gate overwrites it.
+* the clear pulls the master low and the slave's inverting node high, which agree with a cleared d.
+.subckt ulumap_clockgen_dff d ck ckb clr clrb q vdd vss
+xtmn d ck master vss sg13_hv_nmos w=0.3u l=0.45u ; minimum pass gate
+xtmp d ckb master vdd sg13_hv_pmos w=0.6u l=0.4u ; minimum pass gate
+xmi master masterb vdd vss ulumap_clockgen_inv
+xkmn master masterb vss vss sg13_hv_nmos w=0.3u l=3u ; weak keeper, long so that the pass gate overwrites it
+xkmp master masterb vdd vdd sg13_hv_pmos w=0.3u l=3u ; weak keeper, long so that the pass gate overwrites it
+xcm master clr vss vss sg13_hv_nmos w=0.3u l=0.45u ; clear, minimum, overrides the weak keeper
+
+xtsn masterb ckb slave vss sg13_hv_nmos w=0.3u l=0.45u ; minimum pass gate
+xtsp masterb ck slave vdd sg13_hv_pmos w=0.6u l=0.4u ; minimum pass gate
+xsi slave q vdd vss ulumap_clockgen_inv
+xksn slave q vss vss sg13_hv_nmos w=0.3u l=3u ; weak keeper, long so that the pass gate overwrites it
+xksp slave q vdd vdd sg13_hv_pmos w=0.3u l=3u ; weak keeper, long so that the pass gate overwrites it
+xcs slave clrb vdd vdd sg13_hv_pmos w=0.6u l=0.4u ; clear, overrides the weak keeper
 .ends ulumap_clockgen_dff
 
 * phase buffer with matched true and complement outputs
@@ -57,14 +82,6 @@ xtp in vss late vdd sg13_hv_pmos w=0.9u l=0.4u ; always-on pass gate, one invert
 xdo early out vdd vss ulumap_clockgen_driver
 xdb late outb vdd vss ulumap_clockgen_driver
 .ends ulumap_clockgen_split
-
-.subckt ulumap_clockgen_delay in out vdd vss
-* rppd and mim rc sets most of the gap. it moves less over the corners than a gate chain would.
-* with 26 kohm and 150 ff the gap is 3.2 ns at ff_cold and 5.7 ns at ss_hot.
-xr in slow vss rppd w=0.5u l=50u ; 26 kohm, most of the gap
-xc slow vss cap_cmim w=10u l=10u ; 150 fF with the rppd
-xi slow out vdd vss ulumap_clockgen_inv
-.ends ulumap_clockgen_delay
 
 .subckt ulumap_clockgen_end VDD VSS VDDD IBC EN END
 xei EN enb VDD VSS ulumap_clockgen_inv
@@ -100,17 +117,14 @@ xw_vddd_wait vddd_wait VSS cparasitic c=1f
 xck1 CLK ckb VDD VSS ulumap_clockgen_inv
 xck2 ckb ck VDD VSS ulumap_clockgen_inv
 
-* enable and clear
-* EN passes an input buffer first, so the gate charge of the nand does not load the pin.
-xei EN enb VDD VSS ulumap_clockgen_inv
-xeb enb enbuf VDD VSS ulumap_clockgen_inv
-xer enbuf RDY enrdyb VDD VSS ulumap_clockgen_nand2
-xed enrdyb enrdy VDD VSS ulumap_clockgen_inv
-xcl enrdyb fire clrb VDD VSS ulumap_clockgen_nor2
-xcli clrb clr VDD VSS ulumap_clockgen_inv
+* clear
+* RDY is low whenever EN is low, so EN needs no gate of its own here.
+xcl RDY firea fireb clr VDD VSS ulumap_clockgen_nand3
+xcli clr clrb VDD VSS ulumap_clockgen_inv
 
 * run synchroniser on the falling clock edge
-xs1 enrdy ck ckb clr clrb sync VDD VSS ulumap_clockgen_dff
+* the first flip-flop takes clrb as its data, so its master's clear never fights the pass gate.
+xs1 clrb ck ckb clr clrb sync VDD VSS ulumap_clockgen_dff
 xs2 sync ck ckb clr clrb running VDD VSS ulumap_clockgen_dff
 
 * clock-loss timer
@@ -131,29 +145,27 @@ xdbp fireb rampb VDD VDD sg13_hv_pmos w=1.2u l=2u ; 4:1 to the nmos
 * without them the ff_cold transient stopped on a timestep failure at the trip.
 xha rampa firea VDD VDD sg13_hv_pmos w=0.3u l=2u ; weak, minimum width
 xhb rampb fireb VDD VDD sg13_hv_pmos w=0.3u l=2u ; weak, minimum width
-xfi firea fireb fire VDD VSS ulumap_clockgen_nand2
 
 * non-overlap
-xpr ckb running phase1 VDD VSS ulumap_clockgen_nand2
-xprb phase1 phase2 VDD VSS ulumap_clockgen_inv
-xn1 phase2 late2 on1 VDD VSS ulumap_clockgen_nor2
-xn2 phase1 late1 on2 VDD VSS ulumap_clockgen_nor2
+* each phase turns on only once the other's rc copy has fallen, and phase 2 also waits for RUN.
+xon1 ckb running delayed2 on1 VDD VSS ulumap_clockgen_aoi21
+xon2 ck RUNB delayed1 on2 VDD VSS ulumap_clockgen_nor3
 xo1 on1 PH1 PH1B VDD VSS ulumap_clockgen_split
 xo2 on2 PH2 PH2B VDD VSS ulumap_clockgen_split
-xd1 PH1B late1 VDD VSS ulumap_clockgen_delay
-xd2 PH2B late2 VDD VSS ulumap_clockgen_delay
+* rppd and mim rc set most of the gap, which moves less over the corners than a gate chain would.
+* with equal resistors the gap before phase 2 was 0.09 ns the shorter, so its resistor is longer.
+xr1 PH1 delayed1 VSS rppd w=0.5u l=61u ; 32 kohm, gap of 3.1 ns at 10/90 % at ff_cold
+xc1 delayed1 VSS cap_cmim w=10u l=10u ; 150 fF with the rppd
+xr2 PH2 delayed2 VSS rppd w=0.5u l=59u ; 31 kohm, gap of 3.1 ns at 10/90 % at ff_cold
+xc2 delayed2 VSS cap_cmim w=10u l=10u ; as xc1
 
 * run outputs
-xr1 running runb_early VDD VSS ulumap_clockgen_inv
-xr2 runb_early run_early VDD VSS ulumap_clockgen_inv
-xr3 runb_early RUN VDD VSS ulumap_clockgen_driver
-xr4 run_early RUNB VDD VSS ulumap_clockgen_driver
+xrb running RUNB VDD VSS ulumap_clockgen_driver
+xrt RUNB RUN VDD VSS ulumap_clockgen_driver
 
 * core domain copies
-xv1 PH1B stb_early VDDD VSS ulumap_clockgen_inv
-xv2 stb_early STB VDDD VSS ulumap_clockgen_inv
-xv3 running rund_early VDDD VSS ulumap_clockgen_inv
-xv4 rund_early RUND VDDD VSS ulumap_clockgen_inv
+xstb PH1 STB VDDD VSS ulumap_clockgen_inv
+xrund RUNB RUND VDDD VSS ulumap_clockgen_inv
 
 * core domain enable, held until vddd is valid
 xend VDD VSS VDDD IBC EN END ulumap_clockgen_end
@@ -161,14 +173,13 @@ xend VDD VSS VDDD IBC EN END ulumap_clockgen_end
 xw_ck ck VSS cparasitic c=4f
 xw_ckb ckb VSS cparasitic c=4f
 xw_clr clr VSS cparasitic c=3f
-xw_enbuf enbuf VSS cparasitic c=2f
 xw_clrb clrb VSS cparasitic c=3f
 xw_running running VSS cparasitic c=2f
 xw_ibc IBC VSS cparasitic c=5f ; route from the bias block
 xw_rampa rampa VSS cparasitic c=2f
 xw_rampb rampb VSS cparasitic c=2f
-xw_phase1 phase1 VSS cparasitic c=2f
-xw_phase2 phase2 VSS cparasitic c=2f
-xw_late1 late1 VSS cparasitic c=2f
-xw_late2 late2 VSS cparasitic c=2f
+xw_on1 on1 VSS cparasitic c=2f
+xw_on2 on2 VSS cparasitic c=2f
+xw_delayed1 delayed1 VSS cparasitic c=2f
+xw_delayed2 delayed2 VSS cparasitic c=2f
 .ends ulumap_clockgen
