@@ -301,3 +301,83 @@ Keeper stacks and the last options of the long runs
 
 A parameter named ln
    A .param called ln shadows the built-in function and breaks the PSP model cards with "Undefined parameter [l]". Bench parameters avoid the names of ngspice functions.
+
+Clock generator simulation cost
+-------------------------------
+
+Where a map period's CPU goes in the clock generator
+   At commit 9fa7046 the clock generator holds 143 of the circuit's 306 MOS devices (the END subcircuit has an EN inverter of its own). It was profiled part by part on diagnostic copies of the tt map deck that `signoff sim` wrote for that commit (run.sp and cells.spice, extracted core), cut at 20 and at 60 periods after the 2.4 us start-up. In each copy one part of ulumap_clockgen was replaced by an ideal stand-in, and the deck's options, tolerances and step limit were left as they are. A part that only buffers became an ideal follower of its input (a B-source, the supply times a tanh of the input, no delay). A part that sets timing became PWL sources with the edges of the unchanged deck, each a linear ramp through its 10 % and 90 % points. The gate load of the removed devices stays on the remaining nodes as capacitors. The reference with every part ideal drives PH1, PH1B, PH2, PH2B and STB with complements switching at the same instants, RUN, RUNB, RUND and END with single steps, and terminates IBC with a resistor at the voltage of its diode. Each copy was run twice with ngspice 45 on one thread, three at once on an 8-core host shared with other jobs, on 24 December 2026. One period is (CPU60 - CPU20) / 40 and the start-up CPU20 - 20 periods, and CPU times are the mean of the two repeats, which differed by up to 0.28 s a period. Accepted points and Newton iterations come from ngspice's rusage and were the same in both repeats. The last two rows were run once.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part replaced
+        - MOS removed
+        - Start-up CPU
+        - CPU a period
+        - Accepted points a period
+        - Newton iterations a period
+      * - None (as written)
+        - 0
+        - 48.6 s
+        - 2.15 s
+        - 385
+        - 1,615
+      * - Run synchroniser flip-flops xs1 and xs2 (running from a step)
+        - 40
+        - 40.8 s
+        - 1.82 s
+        - 385
+        - 1,627
+      * - Clock-loss timer, diode xpd kept for END (fire at VSS)
+        - 14
+        - 41.3 s
+        - 2.05 s
+        - 386
+        - 1,653
+      * - Non-overlap gates and RC delays (on1 and on2 from sources)
+        - 18
+        - 39.1 s
+        - 1.78 s
+        - 395
+        - 1,467
+      * - Split buffers and run drivers (followers)
+        - 24
+        - 39.4 s
+        - 2.02 s
+        - 385
+        - 1,635
+      * - VDDD copies of STB and RUND (followers)
+        - 8
+        - 43.1 s
+        - 2.06 s
+        - 380
+        - 1,569
+      * - END detector and delay (END from a step)
+        - 18
+        - 37.9 s
+        - 2.12 s
+        - 382
+        - 1,604
+      * - Every part (ideal phase sources)
+        - 143
+        - 13.1 s
+        - 0.72 s
+        - 297
+        - 990
+      * - Clock input inverters (ck and ckb as followers of CLK)
+        - 4
+        - 45.8 s
+        - 2.29 s
+        - 386
+        - 1,646
+      * - Whole phase path, from the phase nand to the VDDD copy of STB (phases and STB from sources)
+        - 38
+        - 37.0 s
+        - 1.57 s
+        - 362
+        - 1,302
+
+   In every copy the CPU of a period follows Newton iterations times MOS count within 6 %, at 4.4 us a device and iteration on this host. Each stand-in saved roughly its share of the devices, and only the non-overlap stage also saved iterations: without its NOR gates and RC delays a period needed 9 % fewer iterations and 103 rejected steps against 128, although its two sources added 10 accepted points with breakpoints of their own. The other parts moved the iterations by -3 % to +2 %, the clock input inverters included. The flip-flops are the largest part, 40 devices that are clocked at every edge while their data stands still through a run, and their stand-in took 15 % off a period. The generator adds 625 of a period's 1,615 iterations, but no single part accounts for more than 148 of them. With the whole phase path ideal, 313 are gone, so the edges of the path cost iterations together (the nand, the inverter, the NOR gates, the RC nodes into minimum inverters, the splits and the VDDD copy fall at staggered instants), and removing one stage leaves the others in place. The other 312 go only with every part ideal, and none of the other single stand-ins removes any of them.
+
+   The rebuild therefore removes idle devices and aligns edges along the whole path. Its budget of half a period's CPU is half the product of 1,615 iterations and 306 devices. A generator cut from 143 to 70 devices at today's iterations gives 76 % of that product, so the period must also drop to about 1,060 iterations, close to the 990 of ideal phases. The first device cuts are the synchroniser flip-flops (the largest part, with data that is static during a run), the timer's trip inverters and fire gate, END's own EN inverter, and one stage of every VDDD copy, fed from the complementary node. The phase path should reach PH1, PH1B, PH2, PH2B and STB in as few stages after the clock edge as the gap allows, and complements should switch together. Stand-ins that drove the split outputs from PWL sources at their measured, slightly staggered instants added 78 accepted points and 177 iterations a period, so the followers above were used instead, and the reference uses aligned complements.
