@@ -30,17 +30,30 @@ vvdd_c vdd_c 0 pwl(0 0 2u 0 2.5u {vdd})
 vvddd_c vddd_c 0 pwl(0 0 0.5u {vddd})
 ven_c ens_c 0 pwl(0 0 8u 0 8.002u {vdd})
 ren_c ens_c en_c 1k
-vclk_c clks_c 0 0
+* ten clock periods after EN time RUND; the clock then stops and the clock-loss timer drops RUN again
+vclk_c clks_c 0 pulse(0 {vdd} 8.1u 2n 2n 98n 200n 10)
 rclk_c clks_c clk_c 1k
 xbias_c vdd_c 0 en_c ibn_c ibp_c ibc_c rdy_c ulumap_bias
 xclock_c vdd_c 0 vddd_c ibc_c clk_c en_c rdy_c ph1_c ph1b_c ph2_c ph2b_c run_c runb_c stb_c rund_c end_c ulumap_clockgen
 xcend_c end_c 0 cparasitic c=10f
 
+* d: leakage and charging current of the delay node, held below its trip at vdd/3 with every supply up
+* The mirror of d1 is off with its gate at vdd, so its source current is the leakage of every device on the node.
+* d2 takes its ibc from a bias and a reference as in the clock generator.
+vvdd_d vdd_d 0 {vdd}
+vvddd_d vddd_d 0 {vddd}
+xbias_d vdd_d 0 vdd_d ibn_d ibp_d ibc_d rdy_d ulumap_bias
+xref_d ibc_d ibc_d vdd_d vdd_d sg13_hv_pmos w=8u l=4u ng=8
+xend_d1 vdd_d 0 vddd_d vdd_d vdd_d end_d1 ulumap_clockgen_end
+xend_d2 vdd_d 0 vddd_d ibc_d vdd_d end_d2 ulumap_clockgen_end
+vhold_d1 xend_d1.vddd_ramp 0 {vdd / 3}
+vhold_d2 xend_d2.vddd_ramp 0 {vdd / 3}
+
 .control
-save vdd_a vddd_a end_a vddd_b end_b xclock_b.xend.vddd_low vdd_c en_c end_c
+save vdd_a vddd_a end_a vddd_b end_b xclock_b.xend.vddd_low vdd_c en_c end_c rdy_c rund_c vhold_d1#branch vhold_d2#branch
 * A 20 ns step limit stopped the run with a timestep too small while VDD ramped, at the fs crossing
-* at -40 C and 3.0 V, so the limit is 10 ns.
-tran 10n 100u 0 10n
+* at -40 C and 3.0 V, so the limit is 10 ns. The run goes on past the slow ramp's END edge.
+tran 10n 200u 0 10n
 
 let vdd_level = vecmax(v(vdd_a))
 let vddd_level = vecmax(v(vddd_a))
@@ -61,6 +74,16 @@ let armed_b = vecmin(v(xclock_b.xend.vddd_low) * before_b + 10 * (before_b eq 0)
 let t_en_c = vecmin(time * (v(en_c) ge 0.5 * vdd_level) + 1 * (v(en_c) lt 0.5 * vdd_level))
 let t_end_c = vecmin(time * (v(end_c) ge 0.5 * vddd_level) + 1 * (v(end_c) lt 0.5 * vddd_level))
 let early_end = vecmax(v(end_c) * (time lt t_en_c))
+let after_en_c = time gt t_en_c
+let rdy_high_c = after_en_c * (v(rdy_c) ge 0.5 * vdd_level)
+let rund_high_c = after_en_c * (v(rund_c) ge 0.5 * vddd_level)
+let t_rdy_c = vecmin(time * rdy_high_c + 1 * (rdy_high_c eq 0))
+let t_rund_c = vecmin(time * rund_high_c + 1 * (rund_high_c eq 0))
+
+* source currents of the held node, taken at the end of the run
+let last = length(time) - 1
+let leak_d = -i(vhold_d1)[last]
+let charge_d = i(vhold_d2)[last] + leak_d
 
 let end_low_fast = (t_end_a - t_vddd90_a) * 1e6
 let end_low_slow = (t_end_b - t_vddd90_b) * 1e6
@@ -68,10 +91,15 @@ let end_low_trip = (t_end_b - t_trip_b) * 1e6
 let trip_mv = vddd_trip * 1e3
 let early_mv = early_end * 1e3
 let end_after_en = (t_end_c - t_en_c) * 1e6
+let rdy_after_en = (t_rdy_c - t_en_c) * 1e6
+let rund_after_en = (t_rund_c - t_en_c) * 1e6
+let leak_pa = leak_d * 1e12
+let charge_na = charge_d * 1e9
+let leak_share = abs(leak_d) / charge_d
 
 * print a figure only when the run reached its end and every instant that it uses was found
 let t_last = time[length(time) - 1]
-if t_last lt 99.9u
+if t_last lt 199.9u
   echo "end_power_on: the transient stopped at $&t_last s, no figure"
   quit 1
 end
@@ -97,6 +125,19 @@ if (t_en_c lt 1) & (t_end_c gt t_en_c) & (t_end_c lt 1)
   echo "end_after_en_us = $&end_after_en"
 else
   echo "end_power_on: END did not follow EN with vddd first, no figure"
+end
+if (t_rdy_c lt 1) & (t_rund_c lt 1)
+  echo "rdy_after_en_us = $&rdy_after_en"
+  echo "rund_after_en_us = $&rund_after_en"
+else
+  echo "end_power_on: RDY or RUND did not rise with vddd first, no figure"
+end
+if charge_d gt 0
+  echo "ramp_charge_na = $&charge_na"
+  echo "ramp_leak_pa = $&leak_pa"
+  echo "ramp_leak_share = $&leak_share"
+else
+  echo "end_power_on: no charging current on the delay node, no figure"
 end
 .endc
 

@@ -67,30 +67,44 @@ xi slow out vdd vss ulumap_clockgen_inv
 .ends ulumap_clockgen_delay
 
 .subckt ulumap_clockgen_end VDD VSS VDDD IBC EN END
-xei EN enb VDD VSS ulumap_clockgen_inv
+
+* enable inverter
+xein enb EN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xeip enb EN VDD VDD sg13_hv_pmos w=0.9u l=0.4u ; 3:1 for equal edges
 
 * vddd level detector
-* vddd_low falls once the nmos carries 1:4 of ibc, at 0.83 to 0.92 v of vddd over the corners.
-* A ramp delay on vddd alone would release early on a slow ramp, so the level is sensed first.
-xlp vddd_low IBC VDD VDD sg13_hv_pmos w=2u l=4u ; 1:4 of ibc, 0.25 ua
-xln vddd_low VDDD VSS VSS sg13_hv_nmos w=0.3u l=5u ; long, sets the trip at 0.83 to 0.92 v over the corners
+* The narrow nmos runs at about 7 uA a square, near its zero temperature slope, so the trip moves
+* less with temperature than at the 4 uA a square of a weakly inverted device.
+xlp vddd_low IBC VDD VDD sg13_hv_pmos w=5u l=4u ng=5 ; 5:8 of ibc, 0.625 ua, fingers as the ibc reference
+xln vddd_low VDDD VSS VSS sg13_hv_nmos w=0.3u l=2.5u ; narrow, trip at 0.8 to 0.95 v of vddd
 
 * vddd valid delay
-xlr vddd_ramp IBC VDD VDD sg13_hv_pmos w=2u l=4u ; 1:4 of ibc, 0.25 ua
-xlc vddd_ramp VSS cap_cmim w=9.43u l=9.43u ; 133 fF, about 1 us to the vdd/2 trip
+* About 12 nA into 450 fF reaches the vdd/2 trip 40 to 95 us after the detector.
+* Junction and channel leakage on vddd_ramp is under 2 % of the charging current at 125 C.
+xlr vddd_ramp IBC VDD VDD sg13_hv_pmos w=1u l=40u ; 1:80 of ibc, about 12 na
+xlc vddd_ramp VSS cap_cmim w=17.3u l=17.3u ; 450 fF
 xlz vddd_ramp vddd_low VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum, restarts the delay while vddd is low
 xle vddd_ramp enb VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum, holds the delay while en is low
-xlt vddd_wait vddd_ramp VSS VSS sg13_hv_nmos w=0.3u l=2u ; as xda
-xltp vddd_wait vddd_ramp VDD VDD sg13_hv_pmos w=1.2u l=2u ; 4:1 to the nmos
-xlh vddd_ramp vddd_wait VDD VDD sg13_hv_pmos w=0.3u l=2u ; weak snap, as xha
-xlg vddd_wait enb end_vdd VDD VSS ulumap_clockgen_nor2
+xlt vddd_wait vddd_ramp VSS VSS sg13_hv_nmos w=0.3u l=2u ; long against crowbar current
+xltp vddd_wait vddd_ramp VDD VDD sg13_hv_pmos w=1.2u l=2u ; 4:1 to the nmos, trip near vdd/2
+* The weak pull-up snaps the ramp to vdd once the inverter starts to switch. Left alone, a ramp this
+* slow holds the inverter near its trip for microseconds, and such a ramp once stopped a run on a timestep failure.
+xlh vddd_ramp vddd_wait VDD VDD sg13_hv_pmos w=0.3u l=2u ; weak, minimum width
+
+* release
+xgna end_vdd vddd_wait VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xgnb end_vdd enb VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xgpa end_stack vddd_wait VDD VDD sg13_hv_pmos w=1.8u l=0.4u ; stacked, twice the inverter pmos
+xgpb end_vdd enb end_stack VDD sg13_hv_pmos w=1.8u l=0.4u ; stacked, twice the inverter pmos
 
 * core domain copy
-xv5 end_vdd end_early VDDD VSS ulumap_clockgen_inv
-xv6 end_early END VDDD VSS ulumap_clockgen_inv
+xv5n end_early end_vdd VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xv5p end_early end_vdd VDDD VDDD sg13_hv_pmos w=0.9u l=0.4u ; 3:1 for equal edges
+xv6n END end_early VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
+xv6p END end_early VDDD VDDD sg13_hv_pmos w=0.9u l=0.4u ; 3:1 for equal edges
 
 xw_vddd_low vddd_low VSS cparasitic c=2f
-xw_vddd_ramp vddd_ramp VSS cparasitic c=2f
+xw_vddd_ramp vddd_ramp VSS cparasitic c=3f
 xw_vddd_wait vddd_wait VSS cparasitic c=1f
 .ends ulumap_clockgen_end
 
