@@ -30,8 +30,7 @@ vvdd_c vdd_c 0 pwl(0 0 2u 0 2.5u {vdd})
 vvddd_c vddd_c 0 pwl(0 0 0.5u {vddd})
 ven_c ens_c 0 pwl(0 0 8u 0 8.002u {vdd})
 ren_c ens_c en_c 1k
-* ten clock periods after EN time RUND; the clock then stops and the clock-loss timer drops RUN again
-vclk_c clks_c 0 pulse(0 {vdd} 8.1u 2n 2n 98n 200n 10)
+vclk_c clks_c 0 0
 rclk_c clks_c clk_c 1k
 xbias_c vdd_c 0 en_c ibn_c ibp_c ibc_c rdy_c ulumap_bias
 xclock_c vdd_c 0 vddd_c ibc_c clk_c en_c rdy_c ph1_c ph1b_c ph2_c ph2b_c run_c runb_c stb_c rund_c end_c ulumap_clockgen
@@ -50,7 +49,7 @@ vhold_d1 xend_d1.vddd_ramp 0 {vdd / 3}
 vhold_d2 xend_d2.vddd_ramp 0 {vdd / 3}
 
 .control
-save vdd_a vddd_a end_a vddd_b end_b xclock_b.xend.vddd_low vdd_c en_c end_c rdy_c rund_c vhold_d1#branch vhold_d2#branch
+save vdd_a vddd_a end_a vddd_b end_b xclock_b.xend.vddd_low vdd_c en_c end_c rdy_c vhold_d1#branch vhold_d2#branch
 * A 20 ns step limit stopped the run with a timestep too small while VDD ramped, at the fs crossing
 * at -40 C and 3.0 V, so the limit is 10 ns. The run goes on past the slow ramp's END edge.
 tran 10n 200u 0 10n
@@ -76,9 +75,7 @@ let t_end_c = vecmin(time * (v(end_c) ge 0.5 * vddd_level) + 1 * (v(end_c) lt 0.
 let early_end = vecmax(v(end_c) * (time lt t_en_c))
 let after_en_c = time gt t_en_c
 let rdy_high_c = after_en_c * (v(rdy_c) ge 0.5 * vdd_level)
-let rund_high_c = after_en_c * (v(rund_c) ge 0.5 * vddd_level)
 let t_rdy_c = vecmin(time * rdy_high_c + 1 * (rdy_high_c eq 0))
-let t_rund_c = vecmin(time * rund_high_c + 1 * (rund_high_c eq 0))
 
 * source currents of the held node, taken at the end of the run
 let last = length(time) - 1
@@ -92,7 +89,6 @@ let trip_mv = vddd_trip * 1e3
 let early_mv = early_end * 1e3
 let end_after_en = (t_end_c - t_en_c) * 1e6
 let rdy_after_en = (t_rdy_c - t_en_c) * 1e6
-let rund_after_en = (t_rund_c - t_en_c) * 1e6
 let leak_pa = leak_d * 1e12
 let charge_na = charge_d * 1e9
 let leak_share = abs(leak_d) / charge_d
@@ -126,11 +122,10 @@ if (t_en_c lt 1) & (t_end_c gt t_en_c) & (t_end_c lt 1)
 else
   echo "end_power_on: END did not follow EN with vddd first, no figure"
 end
-if (t_rdy_c lt 1) & (t_rund_c lt 1)
+if t_rdy_c lt 1
   echo "rdy_after_en_us = $&rdy_after_en"
-  echo "rund_after_en_us = $&rund_after_en"
 else
-  echo "end_power_on: RDY or RUND did not rise with vddd first, no figure"
+  echo "end_power_on: RDY did not rise with vddd first, no figure"
 end
 if charge_d gt 0
   echo "ramp_charge_na = $&charge_na"

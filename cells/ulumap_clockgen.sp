@@ -73,14 +73,14 @@ xein enb EN VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum
 xeip enb EN VDD VDD sg13_hv_pmos w=0.9u l=0.4u ; 3:1 for equal edges
 
 * vddd level detector
-* The narrow nmos runs at about 7 uA a square, near its zero temperature slope, so the trip moves
-* less with temperature than at the 4 uA a square of a weakly inverted device.
+* At 0.625 uA the narrow nmos sits near the current at which its falling mobility makes up for its
+* falling threshold, so the trip moves little with temperature. IBC's own spread over the resistor corners remains.
 xlp vddd_low IBC VDD VDD sg13_hv_pmos w=5u l=4u ng=5 ; 5:8 of ibc, 0.625 ua, fingers as the ibc reference
-xln vddd_low VDDD VSS VSS sg13_hv_nmos w=0.3u l=2.5u ; narrow, trip at 0.8 to 0.95 v of vddd
+xln vddd_low VDDD VSS VSS sg13_hv_nmos w=0.3u l=2.5u ; narrow, trip at 0.84 to 0.92 v over the corners
 
 * vddd valid delay
-* About 12 nA into 450 fF reaches the vdd/2 trip 40 to 95 us after the detector.
-* Junction and channel leakage on vddd_ramp is under 2 % of the charging current at 125 C.
+* About 12 nA into 450 fF reaches the vdd/2 trip 58 to 70 us after the detector over the corners.
+* The leakage of every device on vddd_ramp stays under 1 % of that current at 125 C.
 xlr vddd_ramp IBC VDD VDD sg13_hv_pmos w=1u l=40u ; 1:80 of ibc, about 12 na
 xlc vddd_ramp VSS cap_cmim w=17.3u l=17.3u ; 450 fF
 xlz vddd_ramp vddd_low VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; minimum, restarts the delay while vddd is low
