@@ -115,13 +115,47 @@ Non-overlap gap too short
    A 21 kOhm rppd with 96 fF gave a 2.66 ns gap at tt. The delay is now 26 kOhm with 150 fF, which gives 3.2 to 5.7 ns over the corners.
 
 END released before VDDD reaches 90 % on a slow ramp
-   END is held low by a detector that compares VDDD with a 1:4 copy of IBC (trip at 833 to 917 mV over the corners) and a ramp of about 1 us after it. On the 0.5 us VDDD ramp END stays low for 0.86 to 1.12 us after VDDD reaches 90 %, but on the 100 us ramp it rises 1.40 to 1.57 us after the trip, 17.3 us before VDDD reaches 90 % at tt (end_power_on with `signoff sim` at each corner on the work tree before the first commit of END). No trip level mends this with a delay of about 1 us, because the detector can't know the final level. 90 % of 1.2 V is 1.08 V, the lowest valid VDDD, and 90 % of 1.32 V lies above it, so a trip above 90 % of every final level would hold END low for ever on a part at 1.08 V. The row end_power_on_slow_ramp stays in signoff/pending with its figure, and end_power_on_slow_trip holds the hold after the trip to at least 0.5 us.
+   The first delay after the detector charged 133 fF from a 1:4 copy of IBC and released END about 1.4 us after the trip. On the 100 us VDDD ramp END rose 3.6 to 25.5 us before VDDD reached 90 % of its level (clean-clone .ci/run of commit d491445), and from the lowest trip then seen, 742 mV at ff, 125 C and 3.0 V, VDDD needs 33.8 us more to reach 90 % of 1.32 V. The delay now charges a 450 fF cap_cmim from a 1 um by 40 um PMOS on IBC, about 12 nA, up to the VDD/2 trip of a long inverter whose weak pull-up snaps the node. The detector still empties the node while VDDD is below the trip, and EN low still holds it empty. END rises 58.0 to 70.4 us after the trip at the four corners and 43.8 to 90.6 us at the crossings, and it stays low for 31.3 to 62.5 us after VDDD reaches 90 % on the slow ramp at the corners and at least 31.6 us at the crossings (signoff sim of end_power_on on commit 2528e1d at each corner and at the crossings of crossings/crossings.toml with ff and fs at 125 C, 3.0 V and 1.32 V added; fs_cold_3v0, fs_cold_3v6, sf_cold_3v6 and ff_cold_wcs on commit 66ff701). The shortest delay, at ss_hot_bcs, and the longest, at ff_cold_wcs, follow IBC, which moves with the bias resistor corner. The bench now runs to 200 us, past the latest END edge at about 156 us (ss_cold), and its run at tt took 164 s of CPU against 73 s before (signoff sim at tt on commits 66ff701 and 9fa7046, one host).
 
 Timestep failure of end_power_on at a crossing
    At the fs crossing at -40 C and 3.0 V the bench stopped with a timestep too small at node en while VDD passed 0.59 V on its ramp, first in the case with VDD first and, with a 10 fF route estimate on EN, in the case with VDDD first (`signoff sim` of end_power_on with crossings/crossings.toml on commit fa1e168). The default solver instead of KLU and a 1 ns print step did not help, a 5 ns step limit did, and a 10 ns limit is enough, so the bench now runs with 10 ns in place of 20 ns. Its figures at the four corners moved by at most 0.016 us. A run that stops early now prints no figure at all, where the first bench printed figures of 0 from the part that it had.
 
 Detector trip below its row at hot crossings
-   The detector trips where the NMOS on VDDD carries the 1:4 copy of IBC, so its trip follows that NMOS's threshold. At the hot crossings with a fast NMOS it trips at 742 mV (ff, 125 C, 3.0 V), 779 mV and 783 mV (fs, 125 C, 3.0 V and 3.6 V), below the 800 mV of end_power_on_trip, while the four corners give 833 to 917 mV (the same crossing runs). END still rises only after VDDD is above the 0.6 V at which the core logic works, and the trip is listed with its figures in signoff/pending.
+   The detector trips where the NMOS on VDDD carries a copy of IBC, so its trip follows that NMOS's threshold and the size of the copy. The first detector, 0.25 uA into a 0.3 um by 5 um NMOS in weak inversion, tripped at 833 to 917 mV at the corners but at 742 mV (ff, 125 C, 3.0 V), 779 mV and 783 mV (fs, 125 C, 3.0 V and 3.6 V), below the 800 mV of end_power_on_trip. Three designs were tried:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Detector
+        - Corners
+        - Crossings
+        - Run
+      * - 0.625 uA into a 0.3 um by 2.5 um NMOS, near the current at which its falling mobility makes up for its falling threshold (now in the netlist)
+        - 836 to 921 mV
+        - 776 mV (ff, 125 C) to 942 mV (ss_hot_bcs)
+        - signoff sim of end_power_on on commit 2528e1d
+      * - NMOS of 2.5 or 5 um length at 0.625 or 1 uA, its gate lifted above VDDD by a 0.25 uA copy of IBC in rppd (52 to 156 mV)
+        - no size inside 800 to 950 mV at every corner and crossing, spread at least 146 mV
+        -
+        - ngspice runs of the candidates beside the schematic bias on a 100 us VDDD ramp, commit 9fa7046
+      * - VDDD against IBC through rppd, the reference of a comparator (the reference alone was run)
+        - reference 845 to 887 mV
+        - reference 798 mV (ff_cold_wcs) to 970 mV (ss_hot_bcs)
+        - the same runs
+
+   The spread left is mostly IBC itself, which moves by about 35 % between the resistor corners at one MOS corner (the 1:80 copy gives 11.0 nA at ss_hot and 14.8 nA at ss_hot_bcs), together with the NMOS process. A trip that holds to 800 to 950 mV needs a reference that is flat over process, temperature and the resistor corners, which the bias does not give. The row is met at the four corners and at every crossing except ff at 125 C (776.0 mV at 3.0 V with VDDD at 1.08 V, 776.5 mV with 1.32 V), which is listed with its figures. The delay covers that trip: END stays low for 34.3 us after VDDD reaches 90 % of 1.32 V there.
+
+Leakage of the delay node read at the inverter trip
+   The bench holds a copy of the delay node with every supply up and reads the leakage of the devices on it with the mirror's gate at VDD, then the charging current with IBC from a bias. Held at VDD/2, the node sat at the inverter's trip, the weak pull-up conducted, and the bench read 9 uA of leakage at tt (signoff sim of end_power_on at tt on the work tree after commit 9fa7046). The node is now held at VDD/3, below every trip. The leakage is then at most 79.8 pA (ff, 125 C), 0.75 % of the 10.7 nA that charges the node there, and 36.5 pA (0.32 %) at fs, 125 C (the runs of commit 2528e1d).
+
+Clock burst in the VDDD-first case
+   To time RUND after EN, the VDDD-first case ran ten clock periods after EN. The clock then stopped, the clock-loss timer fired about 2 us later, and at ff_cold_wcs the run stopped with a timestep too small at node en_c at 12.6 us (signoff sim of end_power_on on commit 2528e1d). The burst was removed, so the bench again runs that case with CLK held low. The burst runs that did finish gave RUND 0.40 to 0.60 us after EN with CLK starting 0.1 us after EN. Timed from the start of the run, RUND first came out 7.7 us ahead of EN at ss_cold: with VDDD up before VDD, RUND passed half of VDDD's level 0.33 us into the run, while VDD was still at 0 V and VDDD below the thresholds of the copies. END was low then. The bench times RDY from EN.
+
+VDDD copies below 0.8 V
+   Earlier notes said that the VDDD gates work from about 0.6 V. STB, RUND and END are sg13_hv inverters on VDDD, and a short run found that at 0.6 V nothing toggles at ss, fs or sf at -40 C, nor at 0.7 V at ss_cold. The bench vddd_copies ramps VDDD from 0.5 V to its level in 8 us with the clock running and drops EN for 0.4 us near 0.79 V. At ss_cold STB and RUND settle within 10 % of their rails from 780 mV of VDDD on (signoff sim of vddd_copies at ss_cold on commit 2528e1d), below the lowest trip of the row, and an edge of RUND there takes about 45 ns. At -40 C and 3.0 V they settle from 686 mV at fs and 723 mV at sf, and at ff, 125 C from the start of the ramp at 0.5 V (signoff sim of vddd_copies with the crossings on commit 66ff701). The row vddd_copies_clean holds the figure to 800 mV at ss_cold. The trip of 776 mV at ff, 125 C lies below that figure, but the devices there are fast.
+
+First runs of vddd_copies
+   The first run stopped on a division by zero, because VDDD starts at 0 V and the levels were divided by it. Levels sampled 40 to 80 ns after each clock edge then caught the 45 ns fall of RUND at 0.79 V as an error. The bench now divides by at least 0.1 V, and it samples 60 to 95 ns after each edge.
 
 Health monitor and its flow
 ---------------------------

@@ -51,7 +51,7 @@ Every figure in this datasheet comes from the clean-clone .ci/run of commit d491
 | HD | output | VDDD CMOS | latched bit, taken by the health monitor |
 | STB | output | VDDD CMOS | bit strobe, rises when phase 1 ends. It does not toggle while RUN is low |
 | RUND | output | VDDD CMOS | RUN in the core domain, low during the preset |
-| END | output | VDDD CMOS | EN in the core domain, held low until VDDD has been valid for about 1 us |
+| END | output | VDDD CMOS | EN in the core domain, held low until VDDD has been valid for about 60 us |
 | ALARM | output | VDDD CMOS | a health test has failed. Cleared only while EN is low |
 | READY | output | VDDD CMOS | the start-up test has passed and ALARM is low. Bits are for use only while READY is high |
 
@@ -73,9 +73,20 @@ The map runs at 5 MHz. At 10 MHz the same circuit keeps its slope and its state 
 
 ## Start-up and READY
 
-EN starts the bias, which settles within 0.2701 to 0.4726 us over the corners. RUN rises on a falling CLK edge once EN and RDY are high, and the state is preset until then. RUND follows RUN in the core domain. END follows EN but is held low after VDDD rises. A detector in the VDD domain compares VDDD with a current from the bias and trips at 833.4 to 917.5 mV over the corners, and END rises about 1 us later. On a 0.5 us VDDD ramp END stays low for 0.8571 to 1.124 us after VDDD reaches 90 %. On a 100 us ramp it rises 1.401 to 1.565 us after the trip, which is before VDDD reaches 90 % (-25.48 to -3.638 us from that instant), because the detector can't know the final level and trips below the lowest valid VDDD. END low clears ALARM, so a part whose EN is tied high still powers up without an alarm.
+EN starts the bias, which settles within 0.2701 to 0.4726 us over the corners. RUN rises on a falling CLK edge once EN and RDY are high, and the state is preset until then. RUND follows RUN in the core domain. END follows EN, but a detector in the VDD domain compares VDDD with a current from the bias and holds END low until VDDD has passed its trip, and a delay of about 60 us follows the trip. The delay starts again whenever VDDD falls below the trip and is held while EN is low, so END also rises about 60 us after EN when VDDD is already up. END low clears ALARM, so a part whose EN is tied high still powers up without an alarm.
 
-The monitor takes its first bit on the third STB edge after RUND and END are both high, because its reset is released through two flip-flops. READY rises with the 1024th bit if neither test has failed, about 205 us after RUND rises at 5 MHz. The first bits after every preset are predictable and are not for use. When CLK stops, RUN and RUND fall after about 2 us, which resets the tests and READY but not ALARM. READY then rises again after 1024 healthy bits, unless ALARM is held, in which case only EN low clears both.
+The detector trips at 836.2 to 921.3 mV over the corners, and END rises 57.98 to 70.38 us after the trip. On a 0.5 us VDDD ramp END stays low for 56.85 to 69.33 us after VDDD reaches 90 % of its level, and on a 100 us ramp for 31.32 to 62.47 us. These figures and the table below come from signoff sim of end_power_on at each corner on commit 2528e1d (schematic bias and clock generator, VDD and VDDD up before EN). The RUND column comes from a clock that starts 0.1 us after EN.
+
+The monitor takes its first bit on the third STB edge after RUND and END are both high, because its reset is released through two flip-flops. READY rises with the 1024th bit if neither test has failed, on the 1026th STB edge after the later of the two edges, at most 205.2 us later at 5 MHz. END is the later edge at every corner, so the time from EN to READY is END's delay after EN plus at most 205.2 us.
+
+| Corner | RDY after EN | RUND after EN | END after EN | EN to READY at 5 MHz |
+|---|---|---|---|---|
+| tt | 0.244 us | 0.600 us | 64.66 us | 269.9 us |
+| ss_cold | 0.343 us | 0.600 us | 67.46 us | 272.7 us |
+| ss_hot | 0.293 us | 0.601 us | 70.35 us | 275.6 us |
+| ff_cold | 0.192 us | 0.400 us | 57.77 us | 263.0 us |
+
+At the crossings of the supply, temperature and resistor ranges END follows EN after 43.45 to 90.58 us, so READY follows EN within 295.8 us (signoff sim of end_power_on with the crossings on commits 2528e1d and 66ff701). When EN is tied high and VDDD rises later, READY follows at most 205.2 us after END, which rises 58 to 70 us after VDDD passes the trip at the corners. The first bits after every preset are predictable and are not for use. When CLK stops, RUN and RUND fall after about 2 us, which resets the tests and READY but not ALARM. READY then rises again after 1024 healthy bits, unless ALARM is held, in which case only EN low clears both.
 
 ## Health tests
 
