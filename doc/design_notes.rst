@@ -112,7 +112,7 @@ Plate b driver
    At L = 1.2 um the H edges were 22 ns at tt and plate b needed about 74 ns to settle to 1 mV, against a 78 ns phase. The driver is now L = 0.6 um, which gives 12 ns edges at tt and keeps its output resistance above 4.6 kOhm at ff_cold.
 
 Non-overlap gap too short
-   A 21 kOhm rppd with 96 fF gave a 2.66 ns gap at tt. The delay is now 26 kOhm with 150 fF, which gives 3.2 to 5.7 ns over the corners.
+   A 21 kOhm rppd with 96 fF gave a 2.66 ns gap at tt. The delay is now 26 kOhm with 150 fF, which gives 3.2 to 5.7 ns over the corners. Those figures had 30 fF on each phase line, and the whole circuit later gave less at ff_cold (Non-overlap gap below 3 ns at ff_cold, below).
 
 END released before VDDD reaches 90 % on a slow ramp
    The first delay after the detector charged 133 fF from a 1:4 copy of IBC and released END about 1.4 us after the trip. On the 100 us VDDD ramp END rose 3.6 to 25.5 us before VDDD reached 90 % of its level (clean-clone .ci/run of commit d491445), and from the lowest trip then seen, 742 mV at ff, 125 C and 3.0 V, VDDD needs 33.8 us more to reach 90 % of 1.32 V. The delay now charges a 450 fF cap_cmim from a 1 um by 40 um PMOS on IBC, about 12 nA, up to the VDD/2 trip of a long inverter whose weak pull-up snaps the node. The detector still empties the node while VDDD is below the trip, and EN low still holds it empty. END rises 58.0 to 70.4 us after the trip at the four corners and 43.8 to 90.6 us at the crossings, and it stays low for 31.3 to 62.5 us after VDDD reaches 90 % on the slow ramp at the corners and at least 31.6 us at the crossings (signoff sim of end_power_on on commit 2528e1d at each corner and at the crossings of crossings/crossings.toml with ff and fs at 125 C, 3.0 V and 1.32 V added; fs_cold_3v0, fs_cold_3v6, sf_cold_3v6 and ff_cold_wcs on commit 66ff701). The shortest delay, at ss_hot_bcs, and the longest, at ff_cold_wcs, follow IBC, which moves with the bias resistor corner. The bench now runs to 200 us, past the latest END edge at about 156 us (ss_cold), and its run at tt took 164 s of CPU against 73 s before (signoff sim at tt on commits 66ff701 and 9fa7046, one host).
@@ -415,3 +415,101 @@ Where a map period's CPU goes in the clock generator
    In every copy the CPU of a period follows Newton iterations times MOS count within 6 %, at 4.4 us a device and iteration on this host. Each stand-in saved roughly its share of the devices, and only the non-overlap stage also saved iterations: without its NOR gates and RC delays a period needed 9 % fewer iterations and 103 rejected steps against 128, although its two sources added 10 accepted points with breakpoints of their own. The other parts moved the iterations by -3 % to +2 %, the clock input inverters included. The flip-flops are the largest part, 40 devices that are clocked at every edge while their data stands still through a run, and their stand-in took 15 % off a period. The generator adds 625 of a period's 1,615 iterations, but no single part accounts for more than 148 of them. With the whole phase path ideal, 313 are gone, so the edges of the path cost iterations together (the nand, the inverter, the NOR gates, the RC nodes into minimum inverters, the splits and the VDDD copy fall at staggered instants), and removing one stage leaves the others in place. The other 312 go only with every part ideal, and none of the other single stand-ins removes any of them.
 
    The rebuild therefore removes idle devices and aligns edges along the whole path. Its budget of half a period's CPU is half the product of 1,615 iterations and 306 devices. A generator cut from 143 to 70 devices at today's iterations gives 76 % of that product, so the period must also drop to about 1,060 iterations, close to the 990 of ideal phases. The first device cuts are the synchroniser flip-flops (the largest part, with data that is static during a run), the timer's trip inverters and fire gate, END's own EN inverter, and one stage of every VDDD copy, fed from the complementary node. The phase path should reach PH1, PH1B, PH2, PH2B and STB in as few stages after the clock edge as the gap allows, and complements should switch together. Stand-ins that drove the split outputs from PWL sources at their measured, slightly staggered instants added 78 accepted points and 177 iterations a period, so the followers above were used instead, and the reference uses aligned complements.
+
+Rebuild for simulation cost
+   The rebuilt generator holds 105 MOS devices in place of 141, 18 of them in END's subcircuit. The clear is one NAND3 of RDY and the two timer trip outputs with one inverter, because RDY is low whenever EN is low. The first flip-flop takes clrb as its data, and each latch of a flip-flop is a pass gate, an inverter, a long weak inverter as its keeper and one clear device, so a flip-flop holds 14 devices against 20 and has no node between stacked keeper devices. Phase 1 comes from an AOI21 of ckb, running and an RC copy of PH2, and phase 2 from a NOR3 of ck, RUNB and an RC copy of PH1, so the RC nodes drive the gates directly and the phase NAND, its inverter and both delay inverters are gone. STB and RUND are single VDDD inverters of PH1 and RUNB, and RUN is driven from RUNB. With VDDD up before VDD they therefore stand at VDDD until VDD rises, where the two-inverter copies stood low. END is low then and holds the monitor in reset.
+
+   Candidates were compared by accepted points and Newton iterations a period, which do not depend on the load of the host, on diagnostic copies of the tt map deck of commit 9fa7046 with each candidate in place of ulumap_clockgen, cut at 10 and 30 periods after the start-up or, for candidate 1 and the landed generator, at 20 and 60 (ngspice rusage, 24 December 2026). Three attempts were made at the iterations:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Candidate
+        - MOS
+        - Accepted points a period
+        - Newton iterations a period
+      * - Landed generator (20 and 60 periods)
+        - 143
+        - 385
+        - 1,620
+      * - 1. Device cuts: one clear gate, phase gates fed by the RC copies, single VDDD copies
+        - 109
+        - 351
+        - 1,399
+      * - 2. One stage less: phase gates sized as drivers, each driving its true line through an inverting driver and its complement through a pass gate
+        - 103
+        - 347
+        - 1,400
+      * - 3. Candidate 1 with the lean flip-flops (the netlist now)
+        - 105
+        - 352
+        - 1,406
+      * - Candidate 1, drivers at half width
+        - 109
+        - 352
+        - 1,408
+      * - Candidate 3, drivers at twice the width
+        - 105
+        - 356
+        - 1,430
+      * - Candidate 1, split without its pass gate
+        - 105
+        - 345
+        - 1,383
+      * - Candidate 1, clock input ideal (ck and ckb from CLK by controlled sources)
+        - 105
+        - 341
+        - 1,354
+      * - Candidate 1, flip-flops, timer or END ideal
+        - 77, 98, 91
+        - 350, 351, 350
+        - 1,404, 1,408, 1,390
+      * - Candidate 1, splits ideal (controlled sources following on1 and on2)
+        - 93
+        - 300
+        - 1,195
+      * - Ideal phase sources in place of the generator
+        - 0
+        - 308
+        - 1,047
+
+   Every candidate cut the iterations by about 13 %, and no change of stage count, driver strength or pass gate moved them further. Only ideal splits did, so the iterations that remain belong to the transistor edges on the phase lines, and the idle parts cost devices only.
+
+   The tt map deck of commit 8601013 and that of the rebuild (commit bd0d074) were then run side by side, six runs at once on one 8-core host with nothing else running, each cut at 20, 60 and 204 periods with the deck's own options (decks written by `signoff sim`, ngspice 45 on one thread, CPU from /usr/bin/time, points and iterations from rusage):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - 8601013
+        - Rebuild
+        - Ratio
+      * - MOS in the circuit (clock generator)
+        - 304 (141)
+        - 268 (105)
+        - 0.88
+      * - Start-up CPU
+        - 65.6 s
+        - 50.3 s
+        - 0.77
+      * - CPU a period (60 and 20 periods)
+        - 2.28 s
+        - 1.84 s
+        - 0.81
+      * - Accepted points a period
+        - 386
+        - 351
+        - 0.91
+      * - Newton iterations a period
+        - 1,623
+        - 1,401
+        - 0.86
+      * - Whole run, 204 periods
+        - 545 s
+        - 416 s
+        - 0.76
+
+   A period takes 0.81 of its former CPU, so the step to half is not reached after three attempts. The cost of an iteration fell by only 6 % for 12 % fewer devices, because the solve and the passive elements cost per iteration as well. The next cut is the phase output stage: with the splits ideal a period needs 1,195 iterations on 93 generator devices, so a stage whose phase edges load the solver less than a split with two drivers is the lever, together with the devices of the other blocks, which now make up 61 % of the circuit.
+
+Non-overlap gap below 3 ns at ff_cold
+   clock_gap, the whole circuit on the extracted core for three periods after the start-up, gave 2.95 ns at 50 % and 2.77 ns at 10/90 % of the swing at ff_cold with the landed generator (signoff sim on commit eea4728). Its 26 kOhm and 150 fF delays had been sized with 30 fF on each phase line. The rebuilt generator with the same resistors gave 2.94 and 2.64 ns there, because the RC nodes now drive the gates without an inverter. Resistors of 58 um gave 3.00 ns at ff_cold and 5.57 ns at ss_hot, and 62 um gave 3.18 ns and 5.86 ns. With equal resistors the gap before phase 2 came out about 0.09 ns the shorter, so its resistor is 61 um and the other 59 um, which gives 3.14 to 5.67 ns over the four corners, 4.02 to 4.42 ns at tt (signoff sim of clock_gap on the tree of commit eadaba7). The 10/90 % reading at ff_cold sets the lower end and the 50 % reading at ss_hot the upper, so about 0.14 ns and 0.33 ns are left.

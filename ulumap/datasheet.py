@@ -21,10 +21,12 @@ SOURCES = (
     ("hd_", "whole circuit, extracted core"),
     ("vc_excursion", "whole circuit, extracted core"),
     ("clock_stop", "whole circuit, extracted core"),
+    ("clock_gap", "whole circuit, extracted core"),
     ("core_follower", "extracted core alone"),
     ("follower_", "extracted core, schematic bias"),
     ("bias_", "schematic"),
     ("end_power_on", "schematic bias and clock generator"),
+    ("vddd_copies", "schematic bias and clock generator"),
     ("model_b", "model against the whole circuit"),
     ("entropy", "model"),
     ("health_bench", "logic, Icarus"),
@@ -172,6 +174,29 @@ def model_entropies(folder):
     return entropies
 
 
+def start_up(folder, bits=1026, period_us=0.2):
+    """Table of RDY, END and READY after EN at each corner, from the end_power_on runs.
+
+    READY rises on the 1026th STB edge after the later of END and RUND, and END is the later one."""
+    lines = ["| Corner | RDY after EN | END after EN | EN to READY at 5 MHz |", "|---|---|---|---|"]
+    for corner in CORNERS:
+        path = pathlib.Path(folder) / corner / "run.log"
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise DatasheetError(f"{path}: {error.strerror}") from None
+        found = {}
+        for name in ("rdy_after_en_us", "end_after_en_us"):
+            matches = re.findall(rf"^\s*{name}\s*=\s*(\S+)", text, re.M)
+            if len(matches) != 1:
+                raise DatasheetError(f"{path} holds {len(matches)} {name} lines, not one")
+            found[name] = float(matches[0])
+        ready = found["end_after_en_us"] + bits * period_us
+        lines.append(f"| {corner} | {number(found['rdy_after_en_us'])} us | {number(found['end_after_en_us'])} us "
+                     f"| {ready:.1f} us |")
+    return "\n".join(lines)
+
+
 def fields(results, run, root=ROOT):
     results = pathlib.Path(results)
     table = values(results / "ulumap" / "spec" / "values.csv")
@@ -192,10 +217,10 @@ def fields(results, run, root=ROOT):
         except KeyError:
             raise DatasheetError(f"no figure for {row} at {corner}") from None
 
-    def spread(row):
-        measured = [value for corner in table.get(row, {}).values() for value in corner]
+    def spread(*names):
+        measured = [value for row in names for corner in table.get(row, {}).values() for value in corner]
         if not measured:
-            raise DatasheetError(f"no figure for {row}")
+            raise DatasheetError(f"no figure for {' or '.join(names)}")
         return f"{number(min(measured))} to {number(max(measured))}"
 
     return {
@@ -217,9 +242,12 @@ def fields(results, run, root=ROOT):
         "map_b": spread("map_b"),
         "bias_startup": spread("bias_startup"),
         "end_fast": spread("end_power_on_fast_ramp"),
-        "end_slow": spread("end_power_on_slow_trip"),
         "end_slow_90": spread("end_power_on_slow_ramp"),
         "end_trip": spread("end_power_on_trip"),
+        "end_delay": spread("end_power_on_slow_trip"),
+        "start_up_table": start_up(results / "ulumap" / "spec" / "end_power_on"),
+        "gap_10": spread("clock_gap_ph1_ph2_10", "clock_gap_ph2_ph1_10"),
+        "gap_50": spread("clock_gap_ph1_ph2", "clock_gap_ph2_ph1"),
     }
 
 

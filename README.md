@@ -25,7 +25,7 @@ The circuit is first described in "A Truly Random Source Circuit Based on Chaoti
 | Cell | Function |
 |---|---|
 | ulumap_bias | beta multiplier with a start-up kick and a second branch that flattens temperature, 10 uA IBN and IBP, 1 uA IBC, RDY |
-| ulumap_clockgen | input buffer, RUN synchroniser on the falling CLK edge, clock-loss timer, non-overlapping phases, VDDD copies STB and RUND, VDDD level detector and delay for END |
+| ulumap_clockgen | clock input, RUN synchroniser on the falling CLK edge, clock-loss timer, non-overlapping phases with a 3 to 6 ns gap, VDDD copies STB and RUND, VDDD level detector and a delay of about 60 us for END |
 | ulumap_comparator | long-channel threshold inverter, latch transparent in phase 2 and reset in the preset, slow plate b driver, HD on VDDD |
 | ulumap_follower | complementary input pairs, folded cascode with degenerated loads, Monticelli class-AB output, cascoded Miller compensation, preset clamp, 1:20 gain divider |
 | ulumap_switchcap | C1 to C4 as ten 133 fF units, transmission gates of both phases, preset of node f, guard of f driven from g |
@@ -48,7 +48,7 @@ The top level, cells/ulumap.sp, joins the analog blocks and is included by the t
 | HD | output | VDDD CMOS | the latched bit for the health monitor |
 | STB | output | VDDD CMOS | rises when phase 1 ends. It does not toggle while RUN is low |
 | RUND | output | VDDD CMOS | RUN in the core domain, low during the preset |
-| END | output | VDDD CMOS | VDDD copy of EN, held low until VDDD has been valid for about 1 us |
+| END | output | VDDD CMOS | VDDD copy of EN, held low until VDDD has been above the detector's trip for about 60 us |
 | ALARM | output | VDDD CMOS | from ulumap_health: a health test has failed. Sticky, cleared only while EN is low |
 | READY | output | VDDD CMOS | from ulumap_health: the start-up test has passed and ALARM is low |
 

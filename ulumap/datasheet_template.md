@@ -51,7 +51,7 @@ Every figure in this datasheet comes from $run, unless a paragraph names another
 | HD | output | VDDD CMOS | latched bit, taken by the health monitor |
 | STB | output | VDDD CMOS | bit strobe, rises when phase 1 ends. It does not toggle while RUN is low |
 | RUND | output | VDDD CMOS | RUN in the core domain, low during the preset |
-| END | output | VDDD CMOS | EN in the core domain, held low until VDDD has been valid for about 1 us |
+| END | output | VDDD CMOS | EN in the core domain, held low until VDDD has been above its trip for about 60 us |
 | ALARM | output | VDDD CMOS | a health test has failed. Cleared only while EN is low |
 | READY | output | VDDD CMOS | the start-up test has passed and ALARM is low. Bits are for use only while READY is high |
 
@@ -69,13 +69,21 @@ The sign-off corners are tt (3.3 V, 1.2 V, 27 C), ss_cold (3.0 V, 1.08 V, -40 C)
 
 ## Modes
 
+CLK high gives phase 1 and CLK low phase 2. The two phases never overlap, and the gap between one phase ending and the other starting, with the true line and its complement taken together, is $gap_50 ns at 50 % of the swing and $gap_10 ns at 10 and 90 % over the corners.
+
 The map runs at 5 MHz. At 10 MHz the same circuit keeps its slope and its state range (the rows with 10 MHz in their names below), and the health monitor is timed at 10 MHz, so the two clock rates differ only in the bit rate.
 
 ## Start-up and READY
 
-EN starts the bias, which settles within $bias_startup us over the corners. RUN rises on a falling CLK edge once EN and RDY are high, and the state is preset until then. RUND follows RUN in the core domain. END follows EN but is held low after VDDD rises. A detector in the VDD domain compares VDDD with a current from the bias and trips at $end_trip mV over the corners, and END rises about 1 us later. On a 0.5 us VDDD ramp END stays low for $end_fast us after VDDD reaches 90 %. On a 100 us ramp it rises $end_slow us after the trip, which is before VDDD reaches 90 % ($end_slow_90 us from that instant), because the detector can't know the final level and trips below the lowest valid VDDD. END low clears ALARM, so a part whose EN is tied high still powers up without an alarm.
+EN starts the bias, which settles within $bias_startup us over the corners. RUN rises on a falling CLK edge once EN and RDY are high, and the state is preset until then. RUND follows RUN in the core domain. END follows EN, but a detector in the VDD domain compares VDDD with a current from the bias and holds END low until VDDD has passed its trip, and a delay follows the trip. The delay starts again whenever VDDD falls below the trip and is held while EN is low, so END also rises that long after EN when VDDD is already up. END low clears ALARM, so a part whose EN is tied high still powers up without an alarm.
 
-The monitor takes its first bit on the third STB edge after RUND and END are both high, because its reset is released through two flip-flops. READY rises with the 1024th bit if neither test has failed, about 205 us after RUND rises at 5 MHz. The first bits after every preset are predictable and are not for use. When CLK stops, RUN and RUND fall after about 2 us, which resets the tests and READY but not ALARM. READY then rises again after 1024 healthy bits, unless ALARM is held, in which case only EN low clears both.
+The detector trips at $end_trip mV over the corners, and END rises $end_delay us after the trip. On a 0.5 us VDDD ramp END stays low for $end_fast us after VDDD reaches 90 % of its level, and on a 100 us ramp for $end_slow_90 us.
+
+The monitor takes its first bit on the third STB edge after RUND and END are both high, because its reset is released through two flip-flops. READY rises with the 1024th bit if neither test has failed, on the 1026th STB edge after the later of the two edges, 205.2 us at 5 MHz. END is the later edge, so the time from EN to READY is END's delay after EN and those 205.2 us, with VDD and VDDD up before EN:
+
+$start_up_table
+
+The first bits after every preset are predictable and are not for use. When CLK stops, RUN and RUND fall after about 2 us, which resets the tests and READY but not ALARM. READY then rises again after 1024 healthy bits, unless ALARM is held, in which case only EN low clears both.
 
 ## Health tests
 
