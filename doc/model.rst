@@ -43,7 +43,7 @@ In the clean-clone CI run of commit 5c3c91d the larger branch difference is 0.01
 Planted fault
 -------------
 
-tests/faults/phase2_overlap.patch drives the phase 2 split of the clock generator from phase2 instead of the non-overlap gate's output on2, a wrong net that a designer could pick. Phase 2 then rises 0.18 to 0.35 ns before phase 1 falls at the four corners, while the gap after phase 2 stays. The model's block runs use ideal phases and never see the clock generator, so only the transistor run moves. In 60-iteration map runs with the patch (`signoff sim` on a copy of commit 34fa689, extracted core) the branch slopes moved as follows, and the sign-off's [[fault]] entry reruns model_b at the four corners with the patch.
+tests/faults/phase2_overlap.patch drives the phase 2 split of the clock generator from the clock inverter's output ckb instead of the non-overlap gate's output on2, a wrong net that a designer could pick. Phase 2 then rises on the falling CLK edge without waiting for phase 1 to end, and it also follows the clock during the preset. The model's block runs use ideal phases and never see the clock generator, so only the transistor run moves. With the patch on the rebuilt generator the model bench at tt gave model.b_error 0.0402, with transistor branch slopes of 1.5068 and 1.4148 against 1.4741 and 1.4702 without it (`signoff sim` of the model bench at tt on copies of commit eadaba7 with and without the patch), and the sign-off's [[fault]] entry reruns model_b at the four corners with the patch. The same slip on the landed generator, which drove the split from the net phase2 ahead of the NOR gate, started phase 2 0.18 to 0.35 ns before phase 1 fell, and in 60-iteration map runs (`signoff sim` on a copy of commit 34fa689, extracted core) the branch slopes moved as follows.
 
 .. list-table::
    :header-rows: 1
