@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read by reviewers who had no part in it, working cases by hand algebra and small charge-balance iterations. No circuit was simulated for the review. Each finding below was fixed in the plan before design started, and no limit was eased. The last column names the run or test that covers the finding.
+The plan was read by reviewers who had no part in it, working cases by hand algebra and small charge-balance iterations. No circuit was simulated for the review. Each finding below was fixed in the plan before design started, and no limit was eased. Findings R21 to R28 came later, from measurements on the built circuit and a second reading of the changed plan, and were fixed in the design. R20 and R23, on the model's charge term, are not fixed yet and are not listed. The last column names the run or test that covers the finding.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,38 @@ A fourth reading took the plan for the model, the monitor and CI after the core 
      - degrades margin
      - READY is the start-up pass and not ALARM, so a held ALARM keeps READY low until en low clears both.
      - the health bench's clock-stop case, which checks READY as well as ALARM, and the planted fault that clears ALARM with rst_n
+   * - R21
+     - END rose about 1.4 us after the VDDD detector tripped, so on a 100 us VDDD ramp it rose 3.6 to 25.5 us before VDDD reached 90 % of its level, and end_power_on_slow_ramp was listed as out of reach. A longer delay after the trip reaches it.
+     - degrades margin
+     - The delay after the trip is about 60 us, a 1:80 copy of IBC into 450 fF, still restarted while VDDD is below the trip and held while EN is low, with the leakage of its node at 125 C below 1 % of its charging current. The bench runs to 200 us. The datasheet gives the time from EN to READY.
+     - end_power_on rows at the four corners in the clean-clone .ci/run of commit 089f7b2, and at the fourteen crossings with `make crossings` on commit 81a7b9f
+   * - R22
+     - CI took 277.8 CPU-minutes for commit 8601013 on 8 cores, above the 240 that a 2-core machine gives in two hours, and the clock generator, 141 of the 304 MOS devices, drove a map period's cost.
+     - degrades margin
+     - The clock generator was profiled part by part and rebuilt with 105 devices, one clear gate, lean flip-flops, phase gates fed by the RC copies of the phase lines and single VDDD copies. A map period takes 0.81 of its former CPU after three recorded attempts, short of the half aimed at.
+     - side-by-side runs of the tt map deck (design notes, Rebuild for simulation cost), the CI record in the README, ci_cpu_minutes in signoff/pending
+   * - R24
+     - The END delay was sized from a 1.2 V VDDD ramp, but from the lowest trip seen, 742 mV at ff, 125 C, 3.0 V, VDDD needs 33.8 us to reach 90 % of 1.32 V.
+     - blocks end_power_on_slow_ramp
+     - The delay is at least 43 us after the trip at every corner and crossing. VDD 3.0 V with VDDD 1.32 V at ff and fs, 125 C, are crossings of their own.
+     - end_power_on at the four corners in the clean-clone .ci/run of commit 089f7b2 and at the crossings on commit 81a7b9f
+   * - R25
+     - A profile cut at 20 periods mostly measures the start-up, so a cost a period read from it has no basis.
+     - degrades margin
+     - Every profile and comparison is cut at 20 and 60 periods (or 10 and 30), and a period is the difference over the periods between the cuts.
+     - design notes, Where a map period's CPU goes in the clock generator and Rebuild for simulation cost
+   * - R26
+     - A map run at half its cost still leaves the whole CI past a slow 2-core machine, which needs about 12 of today's map-run equivalents.
+     - degrades margin
+     - CI is recorded in map-run equivalents, and the rebuild records how far it got and what the next cut is.
+     - the CI record in the README
+   * - R27
+     - The planted model fault edits a line of the landed clock generator, so any rebuild of that netlist loses the fault.
+     - blocks every landing of the rebuild
+     - The fault is rewritten on the rebuilt netlist as the same slip, the phase 2 split driven from the clock inverter ahead of the non-overlap gate.
+     - the [[fault]] entry of the model bench in the clean-clone .ci/run of commit 089f7b2
+   * - R28
+     - A netlist reading with the real phase load gave a non-overlap gap of 2.97 ns at ff_cold, and no bench measured the gap.
+     - degrades margin
+     - The bench clock_gap measures both gaps at 50 % and at 10/90 % of the swing on the whole circuit, with rows of 3 to 6 ns at every corner, and `make crossings` runs it. The delay resistors are 61 um and 59 um.
+     - clock_gap rows at the four corners in the clean-clone .ci/run of commit 089f7b2, and at the crossings on commit 81a7b9f (3.67 to 4.87 ns)
