@@ -189,7 +189,9 @@ The clean-clone `.ci/run` of commit 089f7b2 (empty HOME, 8 cores) was green in 4
 
 The rebuilt clock generator took the tt map run from 607 s in the CI run of commit 8601013 to 503 s here, and took the whole CI from 277.8 to 266.5 CPU-minutes. The equivalents rose from 27.5 to 31.8, because the unit itself, the tt map run, got cheaper while the model bench, the short benches and the new benches below did not. Side by side on one quiet 8-core host (six runs at once, the same simulator options), the tt map deck of commit 8601013 and that of the rebuild (commit bd0d074) took 545 s and 416 s of CPU for the whole 204-period run, and one period, from the cuts at 20 and 60 periods, 2.28 s and 1.84 s, a ratio of 0.81 where half was the aim (design notes, Rebuild for simulation cost). The run is still above the 200 CPU-minutes of ci_cpu_minutes and above what a 2-core machine gives in CI's two hours (266.5 CPU-minutes on two cores is at least 133 minutes of wall time), so ci_cpu_minutes stays in signoff/pending, with the next cut named there.
 
-The benches that the rebuild added or lengthened were costed in the same run, from their run folders:
+The clean-clone `.ci/run` of commit b702aed, which after 089f7b2 changed only documents and the reasons of two project rows of signoff/pending, ran on a less loaded 8-core host of the same kind: green in 31.7 minutes of wall time, 195.1 CPU-minutes (11,664 s of user and 45 s of system time), with the same verdicts (SIGNOFF OPEN for ulumap with only follower_cin_variation failing, at 19.21 fF, all three faults caught, and SIGNOFF PASS for ulumap_core). Its tt map run took 361 s, so it is 32.4 map-run equivalents, against 31.8 in the run of 089f7b2: the minutes moved with the host by a factor of 1.4, the equivalents by 2 %. Under 200 CPU-minutes on that host but over it on the other, ci_cpu_minutes stays on the list, since a 2-core machine as slow as the slower hosts needs the whole CI at about 12 of the equivalents of commit 8601013.
+
+The benches that the rebuild added or lengthened were costed in the run of 089f7b2, from their run folders (in the run of b702aed: clock_gap 199 s, 0.55 equivalents; end_power_on 421 s, 1.17; vddd_copies 82 s, 0.23):
 
 | Part | CPU | Map-run equivalents |
 |---|---|---|
