@@ -197,9 +197,9 @@ The benches that the rebuild added or lengthened were costed in the run of 089f7
 |---|---|---|
 | clock_gap (four corners, whole circuit with the extracted core, a few periods) | 256 s | 0.51 |
 | end_power_on (four corners, now run to 200 us past the later END edge) | 616 s | 1.22 |
-| end_power_on before, with the 10 ns step limit (`signoff sim` at the four corners on the final tree of d491445) | 386 s | 0.77 |
+| end_power_on before, with the 10 ns step limit (`signoff sim` at the four corners on the final tree of d491445, on another host, so counted over the tt map run of d491445) | 386 s | 0.64 |
 | vddd_copies (ss_cold only) | 109 s | 0.22 |
-| the three together, the growth of end_power_on counted | 595 s more | 1.18 |
+| the three together, the growth of end_power_on counted as 1.22 less 0.64 | | 1.31 |
 
 Earlier clean-clone runs: commit 8601013, green in 47.4 minutes and 277.8 CPU-minutes with a tt map run of 607 s, so 27.5 equivalents; commit d491445, green in 50.3 minutes and 298.4 CPU-minutes (17,842 s of user and 62 s of system time) with a tt map run of 601 s, so 29.8 equivalents, whose costs of the health monitor's benches were: health_tb 1 s, health_flow about 96 s of CPU (0.16 equivalents), its fault 1 s, end_power_on with the 20 ns step limit of that commit 250 s, the model bench 1,092 s (1.82) and the model fault 1,069 s (1.78); the first cut, 77 minutes and 572 CPU-minutes; commit 2060cfa, 40.6 minutes and 256 CPU-minutes; commit b0a9a66, 42.3 minutes and 246 CPU-minutes; commit 023025f, 26.8 minutes and 181 CPU-minutes but SIGNOFF FAIL, because its decks loosened trtol to 10 with a 10 ns step limit and two of its 25 long runs stopped with a timestep too small; commit f292f66, green in 35.1 minutes with its CPU time not recorded; commit 133f6c4, green in 37.6 minutes and 240 CPU-minutes, its equivalents not recorded; commit 92ebe0d, on a slower host of the same kind, green in 83.8 minutes and 546 CPU-minutes with a tt map run of 1,204 s, so about 27 equivalents; commit 5c3c91d, green in 44.0 minutes and 294.6 CPU-minutes with a tt map run of 674 s, so 26.2 equivalents. The cuts since the first cut are the 10 MHz rows without mismatch samples, the map deck ended 204 periods after 2.4 us, the clock-stop deck stopped ten periods after RUN rises, a phase split without contention, keepers with the clocked device next to the stored node, and reltol = 1e-3, trtol = 10 and vntol = 1e-6 after the start-up of the long decks with the 2 ns step limit kept (design notes, Keeper stacks and the last options of the long runs).
 
